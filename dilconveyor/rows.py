@@ -1,0 +1,232 @@
+"""Rows of units over a shared track bundle, inside a tap ring."""
+
+from dataclasses import dataclass, field
+
+from dilconveyor.probe import Box, probe_device
+
+# Wiring sizes in nm
+TRACK_WIDTH = 320
+TRACK_SPACE = 320
+DROP_WIDTH = 320
+VIA_SIZE = 320
+VIA2_SIZE = 400
+ROW_TO_TRACK = 400
+RING_SPACE = 400
+RING_WIDTH = 600
+UNIT_GAP_MIN = 340
+WELL_MARGIN = 200
+
+# Nets of the two halves of a pair
+HALVES = {
+    "A": {"drain": "D1", "gate": "G1", "source": "S"},
+    "B": {"drain": "D2", "gate": "G2", "source": "S"},
+}
+DUMMY = "D"
+
+
+@dataclass
+class Artwork:
+    """What the cell template draws."""
+
+    units: list = field(default_factory=list)
+    paint: list = field(default_factory=list)
+    labels: list = field(default_factory=list)
+    outline: Box = None
+
+
+@dataclass(frozen=True)
+class Unit:
+    """One placed device."""
+
+    kind: str
+    row: int
+    column: int
+    x: int
+    y: int
+    gate_side: str
+    drain_side: str
+
+
+def ring_layers(device):
+    """Return the Magic types of the tap ring for a device's bulk."""
+    if device.polarity == "p":
+        return "nsubdiff", "nsubdiffcont"
+    if device.thick_oxide:
+        return "mvpsubdiff", "mvpsubdiffcont"
+    return "psubdiff", "psubdiffcont"
+
+
+def snap(value):
+    """Round nm to the 5 nm grid."""
+    return int(round(value / 5.0)) * 5
+
+
+def draw_rows(device, width, length, rows, run_dir):
+    """Place rows of A, B and dummy units and wire them as a pair.
+
+    The first row lies above the track bundle with its gates on top. A second row lies below
+    the bundle with its gates at the bottom, so that both rows share the drain and source tracks.
+    """
+    art = Artwork()
+    shapes = {side: probe_device(device, width, length, side, run_dir / f"probe_{side}")
+              for side in ("top", "bottom")[:len(rows)]}
+
+    # Space the units so that their implants and oxide marks merge
+    reference = shapes["top"]
+    overhang = max(reference.diff.left - reference.extent.left, reference.extent.right - reference.diff.right)
+    unit_gap = snap(max(UNIT_GAP_MIN, 2 * overhang - 30))
+    pitch = reference.diff.width + unit_gap
+
+    # Stack the bundle of source, drain and source tracks
+    track_pitch = TRACK_WIDTH + TRACK_SPACE
+    bundle = ["S", "D1", "D2", "S_low"]
+    track_y = {name: -index * track_pitch for index, name in enumerate(bundle)}
+    bundle_top = track_y["S"] + TRACK_WIDTH
+    bundle_bottom = track_y["S_low"]
+
+    # Place the rows on both sides of the bundle
+    columns = max(len(row) for row in rows)
+    row_boxes = []
+    for index, row in enumerate(rows):
+        side = "top" if index == 0 else "bottom"
+        shape = shapes[side]
+        if side == "top":
+            origin_y = bundle_top + ROW_TO_TRACK + (shape.diff.bottom - shape.extent.bottom) - shape.diff.bottom
+        else:
+            origin_y = bundle_bottom - ROW_TO_TRACK - (shape.extent.top - shape.diff.top) - shape.diff.top
+        for column, kind in enumerate(row):
+            drain_side = "left" if kind == "B" else "right"
+            art.units.append(Unit(kind, index, column, column * pitch, origin_y, side, drain_side))
+        row_boxes.append(shape.extent.moved(0, origin_y))
+
+    # Span every track over all columns
+    span_left = reference.diff.left
+    span_right = (columns - 1) * pitch + reference.diff.right
+
+    # Draw the bundle
+    source_bar_x = span_right + RING_SPACE
+    for name, y in track_y.items():
+        right = source_bar_x + VIA_SIZE if name.startswith("S") else span_right
+        art.paint.append(("metal2", Box(span_left, y, right, y + TRACK_WIDTH)))
+    art.paint.append(("metal1", Box(source_bar_x, track_y["S_low"], source_bar_x + VIA_SIZE, track_y["S"] + TRACK_WIDTH)))
+    for name in ("S", "S_low"):
+        art.paint.append(("via1", Box(source_bar_x, track_y[name], source_bar_x + VIA_SIZE, track_y[name] + TRACK_WIDTH)))
+
+    # Draw the gate tracks beyond each row
+    gate_tracks = {}
+    for index, box in enumerate(row_boxes):
+        for order, net in enumerate(("G1", "G2")):
+            if index == 0:
+                y = box.top + ROW_TO_TRACK + order * track_pitch
+            else:
+                y = box.bottom - ROW_TO_TRACK - order * track_pitch - TRACK_WIDTH
+            gate_tracks[(index, net)] = y
+
+    # Join the gate tracks of two rows on the third metal at the cell's sides
+    bar_x = {"G1": span_left - RING_SPACE - VIA2_SIZE, "G2": source_bar_x + VIA_SIZE + RING_SPACE}
+    for (index, net), y in gate_tracks.items():
+        left, right = span_left, span_right
+        if len(rows) > 1:
+            left = min(left, bar_x[net])
+            right = max(right, bar_x[net] + VIA2_SIZE)
+        art.paint.append(("metal2", Box(left, y, right, y + TRACK_WIDTH)))
+    if len(rows) > 1:
+        overlap = (VIA2_SIZE - TRACK_WIDTH) // 2
+        for net in ("G1", "G2"):
+            low, high = sorted(gate_tracks[(index, net)] for index in range(2))
+            x = bar_x[net]
+            art.paint.append(("metal3", Box(x, low - overlap, x + VIA2_SIZE, high + TRACK_WIDTH + overlap)))
+            for y in (low, high):
+                art.paint.append(("via2", Box(x, y - overlap, x + VIA2_SIZE, y + TRACK_WIDTH + overlap)))
+
+    # Find the inner edge of the ring
+    gate_low = min(gate_tracks.values())
+    gate_high = max(gate_tracks.values()) + TRACK_WIDTH
+    core_left = span_left
+    core_right = source_bar_x + VIA_SIZE
+    if len(rows) > 1:
+        core_left = bar_x["G1"]
+        core_right = bar_x["G2"] + VIA2_SIZE
+    core_left = min(core_left, min(box.left for box in row_boxes))
+    core_right = max(core_right, max(box.right for box in row_boxes))
+    inner = Box(core_left - RING_SPACE, min(gate_low, bundle_bottom) - RING_SPACE,
+                core_right + RING_SPACE, max(gate_high, bundle_top) + RING_SPACE)
+
+    # Wire each unit
+    for unit in art.units:
+        shape = shapes[unit.gate_side]
+        diff = shape.diff.moved(unit.x, unit.y)
+        terminals = {"left": shape.left_terminal.moved(unit.x, unit.y),
+                     "right": shape.right_terminal.moved(unit.x, unit.y)}
+        gate = shape.gate.moved(unit.x, unit.y)
+
+        # Tie a dummy wholly to the ring
+        if unit.kind == DUMMY:
+            low = min(diff.bottom, gate.bottom)
+            high = max(diff.top, gate.top)
+            if unit.column == 0:
+                art.paint.append(("metal1", Box(inner.left - RING_WIDTH // 2, low, diff.right, high)))
+            else:
+                art.paint.append(("metal1", Box(diff.left, low, inner.right + RING_WIDTH // 2, high)))
+            continue
+
+        # Drop the drain and source to their tracks
+        nets = HALVES[unit.kind]
+        source_side = "left" if unit.drain_side == "right" else "right"
+        for terminal_side, net in ((unit.drain_side, nets["drain"]), (source_side, nets["source"])):
+            strip = terminals[terminal_side]
+            track = track_y[net] if unit.gate_side == "top" or net != "S" else track_y["S_low"]
+            x = snap(strip.center_x - DROP_WIDTH // 2)
+
+            # Run every drain drop across both drain tracks so that both halves see equal wiring
+            if unit.gate_side == "top":
+                end = track_y["D2"] if net != "S" else track
+                art.paint.append(("metal1", Box(x, end, x + DROP_WIDTH, strip.top)))
+            else:
+                end = track_y["D1"] if net != "S" else track
+                art.paint.append(("metal1", Box(x, strip.bottom, x + DROP_WIDTH, end + TRACK_WIDTH)))
+            art.paint.append(("via1", Box(x, track, x + VIA_SIZE, track + TRACK_WIDTH)))
+
+        # Run the gate to its track
+        y = gate_tracks[(unit.row, nets["gate"])]
+        x = snap(gate.center_x - DROP_WIDTH // 2)
+        if unit.gate_side == "top":
+            art.paint.append(("metal1", Box(x, gate.bottom, x + DROP_WIDTH, y + TRACK_WIDTH)))
+        else:
+            art.paint.append(("metal1", Box(x, y, x + DROP_WIDTH, gate.top)))
+        art.paint.append(("via1", Box(x, y, x + VIA_SIZE, y + TRACK_WIDTH)))
+
+    # Draw the tap ring
+    outer = Box(inner.left - RING_WIDTH, inner.bottom - RING_WIDTH, inner.right + RING_WIDTH, inner.top + RING_WIDTH)
+    sides = [Box(outer.left, outer.bottom, outer.right, inner.bottom),
+             Box(outer.left, inner.top, outer.right, outer.top),
+             Box(outer.left, outer.bottom, inner.left, outer.top),
+             Box(inner.right, outer.bottom, outer.right, outer.top)]
+    tap, contact = ring_layers(device)
+    if device.polarity == "p":
+        art.paint.insert(0, ("nwell", Box(outer.left - WELL_MARGIN, outer.bottom - WELL_MARGIN,
+                                          outer.right + WELL_MARGIN, outer.top + WELL_MARGIN)))
+    for side in sides:
+        art.paint.append((tap, side))
+    for layer, inset in ((contact, 130), ("locali", 80), ("viali", 140), ("metal1", 80)):
+        for side in inset_ring(outer, inner, inset):
+            art.paint.append((layer, side))
+    art.outline = outer
+
+    # Label the ports on metal
+    art.labels.append(("B", "metal1", inset_ring(outer, inner, 80)[2]))
+    for name, y in track_y.items():
+        if name in ("S", "D1", "D2"):
+            art.labels.append((name, "metal2", Box(span_left, y, span_left + TRACK_WIDTH, y + TRACK_WIDTH)))
+    for net in ("G1", "G2"):
+        y = gate_tracks[(0, net)]
+        art.labels.append((net, "metal2", Box(span_left, y, span_left + TRACK_WIDTH, y + TRACK_WIDTH)))
+    return art
+
+
+def inset_ring(outer, inner, inset):
+    """Return the four sides of a ring shrunk by an inset on both edges."""
+    o = Box(outer.left + inset, outer.bottom + inset, outer.right - inset, outer.top - inset)
+    i = Box(inner.left - inset, inner.bottom - inset, inner.right + inset, inner.top + inset)
+    return [Box(o.left, o.bottom, o.right, i.bottom), Box(o.left, i.top, o.right, o.top),
+            Box(o.left, o.bottom, i.left, o.top), Box(i.right, o.bottom, o.right, o.top)]

@@ -1,0 +1,14 @@
+"""Parameter sets of the primitives."""
+
+from dilconveyor.centroid_pair import CentroidPair
+from dilconveyor.matched_pair import MatchedPair
+
+# Three sets of each drawn primitive
+PARAMETER_SETS = [
+    MatchedPair("nfet_01v8_lvt", w=2, l=1, units_a=2, units_b=2),
+    MatchedPair("pfet_01v8_lvt", w=4, l=1, units_a=2, units_b=2),
+    MatchedPair("nfet_03v3_nvt", w=4, l=0.9, units_a=2, units_b=2),
+    CentroidPair("nfet_01v8_lvt", w=2, l=1, units_a=2, units_b=2, pattern="ABBA"),
+    CentroidPair("pfet_01v8_lvt", w=4, l=1, units_a=2, units_b=2, pattern="ABAB"),
+    CentroidPair("nfet_03v3_nvt", w=4, l=0.9, units_a=4, units_b=4, pattern="ABBA/BAAB"),
+]
