@@ -1,0 +1,29 @@
+# dilconveyor-primitives
+
+PYTHON ?= python3
+BUILD ?= build
+CONFIGS := signoff/primitives.toml
+
+.PHONY: all install build test signoff
+
+# Run the main job
+all: install build signoff
+
+# Install what the package imports, and pytest; the package runs in place from this folder
+install:
+	$(PYTHON) -m pip install --quiet jinja2 klayout pytest
+
+# Draw every cell and write its netlist
+build:
+	$(PYTHON) -m dilconveyor.build --build $(BUILD)
+
+# Run the tests
+test:
+	$(PYTHON) -m pytest -q tests
+
+# Sign off every configuration, then list what is still open
+signoff:
+	@status=0; \
+	for config in $(CONFIGS); do signoff run $$config || status=1; done; \
+	echo; echo "Open items (signoff/pending):"; cat signoff/pending; \
+	exit $$status
