@@ -1,5 +1,6 @@
 """Kit devices and their size checks."""
 
+import math
 import os
 import re
 from dataclasses import dataclass
@@ -90,6 +91,11 @@ def model_bins(device_name):
     return tuple(bins)
 
 
+def format_size(value):
+    """Write a size in um with every digit that the 5 nm grid needs."""
+    return f"{value:.3f}".rstrip("0").rstrip(".")
+
+
 def on_grid(value):
     """Tell whether a size in um lies on the layout grid."""
     steps = value / GRID_UM
@@ -106,7 +112,7 @@ def check_device(device_name, width, length, kit=KIT):
 
     # Check the layout grid
     for parameter, value in (("w", width), ("l", length)):
-        if not isinstance(value, (int, float)) or value <= 0:
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
             raise ParameterError(parameter, f"must be a positive number of um, not {value!r}")
         if not on_grid(value):
             raise ParameterError(parameter, f"{value} um is off the {GRID_UM} um grid")

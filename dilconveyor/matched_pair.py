@@ -1,6 +1,5 @@
 """Matched pair."""
 
-from dilconveyor.devices import KIT
 from dilconveyor.pair import Pair
 from dilconveyor.rows import DUMMY
 
@@ -12,9 +11,6 @@ class MatchedPair(Pair):
     """
 
     prefix = "pair"
-
-    def __init__(self, device, w, l, units_a, units_b, kit=KIT):
-        super().__init__(device, w, l, units_a, units_b, kit)
 
     def rows(self):
         return [DUMMY + "A" * self.units_a + "B" * self.units_b + DUMMY]

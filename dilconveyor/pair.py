@@ -3,7 +3,7 @@
 from pathlib import Path
 
 from dilconveyor import magic
-from dilconveyor.devices import KIT, ParameterError, check_device
+from dilconveyor.devices import KIT, ParameterError, check_device, format_size
 from dilconveyor.probe import generator_parameters
 from dilconveyor.rows import DUMMY, draw_rows
 
@@ -13,7 +13,7 @@ PORTS = ("D1", "G1", "D2", "G2", "S", "B")
 
 def size_tag(value):
     """Write a size for a cell name, 0.9 as 0p9."""
-    return f"{value:g}".replace(".", "p")
+    return format_size(value).replace(".", "p")
 
 
 def check_units(parameter, value):
@@ -52,7 +52,7 @@ class Pair:
     def netlist(self):
         """Write the cell's netlist from its parameters alone."""
         model = self.device.model
-        size = f"w={self.w:g} l={self.l:g}"
+        size = f"w={format_size(self.w)} l={format_size(self.l)}"
         lines = [f"* {self.name}: generated netlist, written by dilconveyor from the cell's parameters",
                  f".subckt {self.name} {' '.join(PORTS)}"]
         for index in range(1, self.units_a + 1):

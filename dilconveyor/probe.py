@@ -5,6 +5,7 @@ from dataclasses import dataclass
 import klayout.db as db
 
 from dilconveyor import magic
+from dilconveyor.devices import format_size
 
 # GDS layers read from the generated device
 DIFF = (65, 20)
@@ -50,7 +51,7 @@ class DeviceShape:
 def generator_parameters(width, length, gate_side):
     """List the Magic generator's parameters for one unit."""
     return [
-        ("w", f"{width:g}"), ("l", f"{length:g}"), ("m", "1"), ("nf", "1"),
+        ("w", format_size(width)), ("l", format_size(length)), ("m", "1"), ("nf", "1"),
         ("guard", "0"), ("topc", "1" if gate_side == "top" else "0"),
         ("botc", "1" if gate_side == "bottom" else "0"), ("full_metal", "1"),
     ]

@@ -1,0 +1,81 @@
+"""Parameter checks of the pair primitives."""
+
+import pytest
+
+from dilconveyor.centroid_pair import CentroidPair
+from dilconveyor.devices import ParameterError
+from dilconveyor.matched_pair import MatchedPair
+
+
+def matched(**changes):
+    """Return a maker of a MatchedPair that changes some values of a valid set."""
+    values = dict(device="nfet_01v8_lvt", w=1, l=1, units_a=2, units_b=2)
+    values.update(changes)
+    return lambda: MatchedPair(**values)
+
+
+def centroid(pattern, units_a, units_b):
+    """Return a maker of a CentroidPair with a pattern and unit counts."""
+    return lambda: CentroidPair("nfet_01v8_lvt", w=1, l=1, units_a=units_a, units_b=units_b, pattern=pattern)
+
+
+# Each limit as a case just past it, a case just within it and the parameter that the error names
+LIMITS = [
+    ("nlvt-l-min", matched(l=0.145), matched(l=0.15), "l"),
+    ("plvt-l-min", matched(device="pfet_01v8_lvt", l=0.345), matched(device="pfet_01v8_lvt", l=0.35), "l"),
+    ("nnvt-l-min", matched(device="nfet_03v3_nvt", l=0.495), matched(device="nfet_03v3_nvt", l=0.5), "l"),
+    ("nnvt-l-max", matched(device="nfet_03v3_nvt", l=0.91), matched(device="nfet_03v3_nvt", l=0.905), "l"),
+    ("nlvt-w-min", matched(w=0.415), matched(w=0.42), "w"),
+    ("plvt-w-min", matched(device="pfet_01v8_lvt", w=0.415), matched(device="pfet_01v8_lvt", w=0.42), "w"),
+    ("nnvt-w-min", matched(device="nfet_03v3_nvt", w=0.415, l=0.9),
+     matched(device="nfet_03v3_nvt", w=0.42, l=0.9), "w"),
+    ("w-grid", matched(w=1.001), matched(w=1.005), "w"),
+    ("l-grid", matched(l=1.001), matched(l=1.005), "l"),
+    ("device", matched(device="nodevice"), matched(device="nfet_01v8_lvt"), "device"),
+    ("kit", matched(kit="nokit"), matched(kit="sky130A"), "kit"),
+    ("abba-units-3", centroid("ABBA", 3, 3), centroid("ABBA", 4, 4), "units_a"),
+    ("abba-units-2-4", centroid("ABBA", 2, 4), centroid("ABBA", 2, 2), "units_b"),
+    ("pattern-rows", centroid("AB/BA/AB", 2, 2), centroid("AB/BA", 2, 2), "pattern"),
+    ("pattern-letter", centroid("ABCA", 2, 2), centroid("ABBA", 2, 2), "pattern"),
+    ("units-a-0", matched(units_a=0), matched(units_a=1), "units_a"),
+    ("units-b-0", matched(units_b=0), matched(units_b=1), "units_b"),
+    ("w-none", matched(w=None), matched(w=1), "w"),
+    ("units-string", matched(units_a="2"), matched(units_a=2), "units_a"),
+]
+
+# Garbled widths
+GARBLED = [
+    pytest.param(matched(w=float("nan")), "w", id="w-nan"),
+    pytest.param(matched(w=float("inf")), "w", id="w-inf"),
+    pytest.param(matched(w=True), "w", id="w-bool"),
+]
+
+
+@pytest.mark.parametrize("make, parameter",
+                         [pytest.param(past, parameter, id=name) for name, past, _, parameter in LIMITS] + GARBLED)
+def test_refused(make, parameter, tmp_path):
+    """A case past a limit raises ParameterError naming the parameter, and writes nothing."""
+    build_dir = tmp_path / "build"
+    build_dir.mkdir()
+    print(f"checking that a cell past the {parameter} limit is refused")
+
+    # Make the cell and build it into an empty folder
+    with pytest.raises(ParameterError) as caught:
+        make().build(build_dir)
+    error = caught.value
+    print(f"  refused: {error}")
+
+    # Check the parameter that the error names
+    assert error.parameter == parameter
+    assert str(error).startswith(f"{parameter}: ")
+
+    # Check that the folder stays empty
+    assert list(build_dir.iterdir()) == []
+
+
+@pytest.mark.parametrize("make", [pytest.param(within, id=name) for name, _, within, _ in LIMITS])
+def test_taken(make):
+    """A case just within a limit makes a cell."""
+    cell = make()
+    print(f"checking that {cell.name} is taken")
+    assert cell.name
