@@ -17,7 +17,7 @@ FIGURES = ("c1_ff", "c2_ff", "mismatch_pct")
 # Cell of the second simulation and of the planted capacitor
 PROBE_CELL = "pair_nlvt_w2_l1_u2"
 
-# Capacitor planted from drain 1 to ground, in fF
+# Capacitor planted from one drain to ground, in fF
 PLANTED_FF = 2.0
 
 # Agreement asked of the second simulation and of the planted capacitor
