@@ -43,10 +43,10 @@ xplvt_b  d1_plvt_b  vdd d2_plvt_b  vdd vdd vdd pair_plvt_w4_l1_u2
 vd1_plvt_b d1_plvt_b 0 dc {vmid}
 vd2_plvt_b d2_plvt_b 0 dc {vmid} ac 1
 
-xccplvt_a  d1_ccplvt_a  vdd d2_ccplvt_a  vdd vdd vdd ccpair_plvt_w4_l1_u2_abab
+xccplvt_a  d1_ccplvt_a  vdd d2_ccplvt_a  vdd vdd vdd ccpair_plvt_w4_l1_u4_abab
 vd1_ccplvt_a d1_ccplvt_a 0 dc {vmid} ac 1
 vd2_ccplvt_a d2_ccplvt_a 0 dc {vmid}
-xccplvt_b  d1_ccplvt_b  vdd d2_ccplvt_b  vdd vdd vdd ccpair_plvt_w4_l1_u2_abab
+xccplvt_b  d1_ccplvt_b  vdd d2_ccplvt_b  vdd vdd vdd ccpair_plvt_w4_l1_u4_abab
 vd1_ccplvt_b d1_ccplvt_b 0 dc {vmid}
 vd2_ccplvt_b d2_ccplvt_b 0 dc {vmid} ac 1
 

@@ -2,6 +2,7 @@
 
 from dataclasses import dataclass, field
 
+from dilconveyor.devices import format_size
 from dilconveyor.probe import Box, probe_device
 
 # Wiring sizes in nm
@@ -197,24 +198,9 @@ def draw_rows(device, width, length, rows, run_dir):
         art.paint.append(("via1", Box(x, y, x + VIA_SIZE, y + TRACK_WIDTH)))
 
     # Draw the tap ring
-    outer = Box(inner.left - RING_WIDTH, inner.bottom - RING_WIDTH, inner.right + RING_WIDTH, inner.top + RING_WIDTH)
-    sides = [Box(outer.left, outer.bottom, outer.right, inner.bottom),
-             Box(outer.left, inner.top, outer.right, outer.top),
-             Box(outer.left, outer.bottom, inner.left, outer.top),
-             Box(inner.right, outer.bottom, outer.right, outer.top)]
-    tap, contact = ring_layers(device)
-    if device.polarity == "p":
-        art.paint.insert(0, ("nwell", Box(outer.left - WELL_MARGIN, outer.bottom - WELL_MARGIN,
-                                          outer.right + WELL_MARGIN, outer.top + WELL_MARGIN)))
-    for side in sides:
-        art.paint.append((tap, side))
-    for layer, inset in ((contact, 130), ("locali", 80), ("viali", 140), ("metal1", 80)):
-        for side in inset_ring(outer, inner, inset):
-            art.paint.append((layer, side))
-    art.outline = outer
+    draw_ring(art, device, inner)
 
     # Label the ports on metal
-    art.labels.append(("B", "metal1", inset_ring(outer, inner, 80)[2]))
     for name, y in track_y.items():
         if name in ("S", "D1", "D2"):
             art.labels.append((name, "metal2", Box(span_left, y, span_left + TRACK_WIDTH, y + TRACK_WIDTH)))
@@ -224,9 +210,232 @@ def draw_rows(device, width, length, rows, run_dir):
     return art
 
 
+def draw_ring(art, device, inner):
+    """Paint the tap ring around an inner box, with its well, and label it as the bulk B."""
+    outer = Box(inner.left - RING_WIDTH, inner.bottom - RING_WIDTH, inner.right + RING_WIDTH, inner.top + RING_WIDTH)
+    sides = [Box(outer.left, outer.bottom, outer.right, inner.bottom),
+             Box(outer.left, inner.top, outer.right, outer.top),
+             Box(outer.left, outer.bottom, inner.left, outer.top),
+             Box(inner.right, outer.bottom, outer.right, outer.top)]
+    tap, contact = ring_layers(device)
+
+    # Put a pfet cell and its ring in one N-well
+    if device.polarity == "p":
+        art.paint.insert(0, ("nwell", Box(outer.left - WELL_MARGIN, outer.bottom - WELL_MARGIN,
+                                          outer.right + WELL_MARGIN, outer.top + WELL_MARGIN)))
+
+    # Paint the tap and its contacts up to first metal
+    for side in sides:
+        art.paint.append((tap, side))
+    for layer, inset in ((contact, 130), ("locali", 80), ("viali", 140), ("metal1", 80)):
+        for side in inset_ring(outer, inner, inset):
+            art.paint.append((layer, side))
+    art.outline = outer
+    art.labels.append(("B", "metal1", inset_ring(outer, inner, 80)[2]))
+    return outer
+
+
 def inset_ring(outer, inner, inset):
     """Return the four sides of a ring shrunk by an inset on both edges."""
     o = Box(outer.left + inset, outer.bottom + inset, outer.right - inset, outer.top - inset)
     i = Box(inner.left - inset, inner.bottom - inset, inner.right + inset, inner.top + inset)
     return [Box(o.left, o.bottom, o.right, i.bottom), Box(o.left, i.top, o.right, o.top),
             Box(o.left, o.bottom, i.left, o.top), Box(i.right, o.bottom, o.right, o.top)]
+
+
+@dataclass(frozen=True)
+class Slot:
+    """One unit of a stacked row: its name and the nets on its drain, gate and source, or a dummy."""
+
+    name: str
+    drain: str = None
+    gate: str = None
+    source: str = None
+
+    @property
+    def dummy(self):
+        return self.drain is None
+
+
+@dataclass(frozen=True)
+class Row:
+    """A row of units of one size."""
+
+    width: float
+    length: float
+    slots: tuple
+
+
+@dataclass(frozen=True)
+class StackedUnit:
+    """One placed device of a stacked cell."""
+
+    name: str
+    row: int
+    column: int
+    x: int
+    y: int
+    width: float
+    length: float
+    dummy: bool
+
+
+# Room for one joining bar on the third metal
+BAR_PITCH = VIA2_SIZE + 400
+
+
+def dummy_slot(name):
+    """Return a dummy unit."""
+    return Slot(name)
+
+
+def channel_tracks(top, nets):
+    """Stack one second-metal track for each net downward from a top edge; return their bottoms by net."""
+    track_pitch = TRACK_WIDTH + TRACK_SPACE
+    return {net: top - TRACK_WIDTH - index * track_pitch for index, net in enumerate(nets)}
+
+
+def ordered_nets(slots, fields):
+    """List the nets of some fields of the slots, each once, in order of first use."""
+    nets = []
+    for slot in slots:
+        for field_name in fields:
+            net = getattr(slot, field_name)
+            if net is not None and net not in nets:
+                nets.append(net)
+    return nets
+
+
+def draw_stacked_rows(device, rows, ports, run_dir):
+    """Stack rows of units inside a tap ring, each row with its own gate and terminal channels.
+
+    Every unit has its gate on top and its drain on the right. A row of units with nets has a
+    gate channel above it and a terminal channel below it, so that no two rows share a channel.
+    A net that runs in several channels is joined by a bar on the third metal at the cell's left
+    side. Dummies lie at the ends of a row, or fill a whole row, and are strapped to the ring on
+    the first metal. Only the nets named in ports get a label, since every label becomes a port.
+    """
+    art = Artwork()
+    shapes = {}
+    for row in rows:
+        key = (row.width, row.length)
+        if key not in shapes:
+            shapes[key] = probe_device(device, row.width, row.length, "top",
+                                       run_dir / f"probe_w{format_size(row.width)}_l{format_size(row.length)}")
+
+    # Check that every dummy run reaches a row end
+    for index, row in enumerate(rows):
+        flags = [slot.dummy for slot in row.slots]
+        inner = flags[flags.index(False):len(flags) - flags[::-1].index(False)] if False in flags else []
+        if any(inner):
+            raise ValueError(f"row {index} has a dummy between active units, which cannot reach the ring")
+
+    # Place rows and channels downward from the top
+    cursor = 0
+    placed = []
+    gate_channels = []
+    terminal_channels = []
+    for index, row in enumerate(rows):
+        shape = shapes[(row.width, row.length)]
+        gate_nets = ordered_nets(row.slots, ("gate",))
+        terminal_nets = ordered_nets(row.slots, ("source", "drain"))
+        if gate_nets:
+            gate_channels.append((index, channel_tracks(cursor, gate_nets)))
+            cursor = min(gate_channels[-1][1].values()) - ROW_TO_TRACK
+        origin_y = cursor - shape.extent.top
+        placed.append((row, shape, origin_y))
+        cursor = origin_y + shape.extent.bottom - ROW_TO_TRACK
+        if terminal_nets:
+            terminal_channels.append((index, channel_tracks(cursor, terminal_nets)))
+            cursor = min(terminal_channels[-1][1].values()) - ROW_TO_TRACK
+
+    # Place the units of each row from the left
+    for index, (row, shape, origin_y) in enumerate(placed):
+        overhang = max(shape.diff.left - shape.extent.left, shape.extent.right - shape.diff.right)
+        pitch = shape.diff.width + snap(max(UNIT_GAP_MIN, 2 * overhang - 30))
+        for column, slot in enumerate(row.slots):
+            art.units.append(StackedUnit(slot.name, index, column, column * pitch, origin_y,
+                                         row.width, row.length, slot.dummy))
+
+    # Find the nets that more than one channel carries
+    channels = gate_channels + terminal_channels
+    uses = {}
+    for _, tracks in channels:
+        for net in tracks:
+            uses[net] = uses.get(net, 0) + 1
+    joined = [net for net in uses if uses[net] > 1]
+
+    # Put one joining bar per such net left of the units
+    units_left = min(shape.extent.left for _, shape, _ in placed)
+    bar_x = {net: units_left - RING_SPACE - VIA2_SIZE - order * BAR_PITCH for order, net in enumerate(joined)}
+
+    # Draw the tracks of every channel over the units of its row
+    track_left = {}
+    spans = {}
+    for index, (row, shape, origin_y) in enumerate(placed):
+        units = [unit for unit in art.units if unit.row == index]
+        spans[index] = (units[0].x + shape.diff.left, units[-1].x + shape.diff.right)
+    for index, tracks in channels:
+        left, right = spans[index]
+        for net, y in tracks.items():
+            start = min(left, bar_x[net]) if net in bar_x else left
+            art.paint.append(("metal2", Box(start, y, right, y + TRACK_WIDTH)))
+            track_left.setdefault(net, (start, y))
+
+    # Join the tracks of a net on its bar
+    overlap = (VIA2_SIZE - TRACK_WIDTH) // 2
+    for net, x in bar_x.items():
+        ys = [tracks[net] for _, tracks in channels if net in tracks]
+        art.paint.append(("metal3", Box(x, min(ys) - overlap, x + VIA2_SIZE, max(ys) + TRACK_WIDTH + overlap)))
+        for y in ys:
+            art.paint.append(("via2", Box(x, y - overlap, x + VIA2_SIZE, y + TRACK_WIDTH + overlap)))
+
+    # Find the inner edge of the ring
+    lefts = [units_left] + [x for x in bar_x.values()]
+    rights = [unit.x + shapes[(unit.width, unit.length)].extent.right for unit in art.units]
+    tops = [placed[0][2] + placed[0][1].extent.top] + [y + TRACK_WIDTH for _, tracks in channels
+                                                       for y in tracks.values()]
+    bottoms = [placed[-1][2] + placed[-1][1].extent.bottom] + [y for _, tracks in channels
+                                                                 for y in tracks.values()]
+    inner = Box(min(lefts) - RING_SPACE, min(bottoms) - RING_SPACE, max(rights) + RING_SPACE, max(tops) + RING_SPACE)
+
+    # Wire each unit
+    gate_tracks = dict(gate_channels)
+    terminal_tracks = dict(terminal_channels)
+    for unit in art.units:
+        row, shape, origin_y = placed[unit.row]
+        slot = row.slots[unit.column]
+        diff = shape.diff.moved(unit.x, unit.y)
+        gate = shape.gate.moved(unit.x, unit.y)
+
+        # Strap a dummy to the ring through its neighbours toward the nearer row end
+        if slot.dummy:
+            low, high = min(diff.bottom, gate.bottom), max(diff.top, gate.top)
+            flags = [other.dummy for other in row.slots]
+            reaches_left = not any(not flag for flag in flags[:unit.column])
+            if reaches_left:
+                art.paint.append(("metal1", Box(inner.left - RING_WIDTH // 2, low, diff.right, high)))
+            else:
+                art.paint.append(("metal1", Box(diff.left, low, inner.right + RING_WIDTH // 2, high)))
+            continue
+
+        # Drop the source and drain to the terminal channel below
+        for strip, net in ((shape.left_terminal, slot.source), (shape.right_terminal, slot.drain)):
+            strip = strip.moved(unit.x, unit.y)
+            track = terminal_tracks[unit.row][net]
+            x = snap(strip.center_x - DROP_WIDTH // 2)
+            art.paint.append(("metal1", Box(x, track, x + DROP_WIDTH, strip.top)))
+            art.paint.append(("via1", Box(x, track, x + VIA_SIZE, track + TRACK_WIDTH)))
+
+        # Run the gate up to the gate channel
+        track = gate_tracks[unit.row][slot.gate]
+        x = snap(gate.center_x - DROP_WIDTH // 2)
+        art.paint.append(("metal1", Box(x, gate.bottom, x + DROP_WIDTH, track + TRACK_WIDTH)))
+        art.paint.append(("via1", Box(x, track, x + VIA_SIZE, track + TRACK_WIDTH)))
+
+    # Draw the tap ring and label each port on its first track
+    draw_ring(art, device, inner)
+    for net, (x, y) in track_left.items():
+        if net in ports:
+            art.labels.append((net, "metal2", Box(x, y, x + TRACK_WIDTH, y + TRACK_WIDTH)))
+    return art

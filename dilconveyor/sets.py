@@ -1,7 +1,8 @@
 """Parameter sets of the primitives."""
 
-from dilconveyor.centroid_pair import CentroidPair
-from dilconveyor.matched_pair import MatchedPair
+from dilconveyor.primitives.cascode_mirror import CascodeMirror
+from dilconveyor.primitives.centroid_pair import CentroidPair
+from dilconveyor.primitives.matched_pair import MatchedPair
 
 # Three sets of each drawn primitive
 PARAMETER_SETS = [
@@ -9,6 +10,9 @@ PARAMETER_SETS = [
     MatchedPair("pfet_01v8_lvt", w=4, l=1, units_a=2, units_b=2),
     MatchedPair("nfet_03v3_nvt", w=4, l=0.9, units_a=2, units_b=2),
     CentroidPair("nfet_01v8_lvt", w=2, l=1, units_a=2, units_b=2, pattern="ABBA"),
-    CentroidPair("pfet_01v8_lvt", w=4, l=1, units_a=2, units_b=2, pattern="ABAB"),
+    CentroidPair("pfet_01v8_lvt", w=4, l=1, units_a=4, units_b=4, pattern="ABAB"),
     CentroidPair("nfet_03v3_nvt", w=4, l=0.9, units_a=4, units_b=4, pattern="ABBA/BAAB"),
+    CascodeMirror("nfet_01v8_lvt", w=2, l=2, ratios=(1,), w_cascode=2, l_cascode=1),
+    CascodeMirror("pfet_01v8_lvt", w=2, l=2, ratios=(2, 4), w_cascode=2, l_cascode=1),
+    CascodeMirror("nfet_01v8_lvt", w=2, l=2, ratios=(4,), cascode=False),
 ]

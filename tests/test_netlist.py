@@ -8,8 +8,10 @@ import klayout.db as db
 import pytest
 
 from conftest import CONFIG, ROOT
-from dilconveyor.centroid_pair import CentroidPair
-from dilconveyor.matched_pair import MatchedPair
+from dilconveyor.devices import format_size
+from dilconveyor.primitives.cascode_mirror import CascodeMirror
+from dilconveyor.primitives.centroid_pair import CentroidPair
+from dilconveyor.primitives.matched_pair import MatchedPair
 from dilconveyor.sets import PARAMETER_SETS
 
 # Cell counted by hand
@@ -22,6 +24,23 @@ HAND_DEVICES = Counter({
     (("D1", "G1", "S", "B"), HAND_MODEL, "4", "0.9"): 4,
     (("D2", "G2", "S", "B"), HAND_MODEL, "4", "0.9"): 4,
     (("B", "B", "B", "B"), HAND_MODEL, "4", "0.9"): 4,
+})
+
+# Mirror of ratios 2 and 4 counted by hand
+MIRROR_CELL = "mirror_plvt_w2_l2_r2r4_cascode_w2_l1"
+MIRROR_PORTS = ["IN", "OUT1", "OUT2", "VC", "S", "B"]
+
+# Devices of the hand mirror by terminals, w and l: one input unit, two and four output units,
+# a cascode on each, and a dummy at each end of both rows
+MIRROR_DEVICES = Counter({
+    (("N0", "IN", "S", "B"), "2", "2"): 1,
+    (("N1", "IN", "S", "B"), "2", "2"): 2,
+    (("N2", "IN", "S", "B"), "2", "2"): 4,
+    (("IN", "VC", "N0", "B"), "2", "1"): 1,
+    (("OUT1", "VC", "N1", "B"), "2", "1"): 2,
+    (("OUT2", "VC", "N2", "B"), "2", "1"): 4,
+    (("B", "B", "B", "B"), "2", "2"): 2,
+    (("B", "B", "B", "B"), "2", "1"): 2,
 })
 
 
@@ -38,6 +57,10 @@ def parse_netlist(text):
             name, ports = words[1], words[2:]
             continue
         if words[0].lower() == ".ends":
+            continue
+
+        # Pass over the wiring capacitors and substrate resistors of an extracted netlist
+        if words[0].upper()[0] in "CR":
             continue
 
         # Read a device as terminals, model and parameters
@@ -72,6 +95,45 @@ def test_hand_count():
     # Check that no device has a multiplier
     assert all(set(parameters) == {"w", "l"} for _, _, parameters in devices)
     assert not re.search(r"\bm\s*=", text, re.I)
+
+
+def mirror_count(text):
+    """Count the devices of a mirror netlist by terminals, w and l, with the nets in upper case."""
+    name, ports, devices = parse_netlist(text)
+    found = Counter((tuple(net.upper() for net in terminals), parameters.get("w"), parameters.get("l"))
+                    for terminals, _, parameters in devices)
+    models = {model for _, model, _ in devices}
+    return name, ports, found, models
+
+
+def test_mirror_hand_count():
+    """The generated netlist of the ratio 2 and 4 mirror matches a count by hand."""
+    cell = CascodeMirror("pfet_01v8_lvt", w=2, l=2, ratios=(2, 4), w_cascode=2, l_cascode=1)
+    print(f"checking the generated netlist of {cell.name} against the hand count")
+    name, ports, found, models = mirror_count(cell.netlist())
+    assert name == cell.name == MIRROR_CELL
+    assert ports == MIRROR_PORTS
+    assert models == {"sky130_fd_pr__pfet_01v8_lvt"}
+    print(f"  found {sum(found.values())} devices, counted {sum(MIRROR_DEVICES.values())} by hand")
+    assert found == MIRROR_DEVICES
+
+
+@pytest.mark.magic
+@pytest.mark.signoff
+def test_mirror_extracted_count(extracted):
+    """The extracted ratio 2 and 4 mirror holds the devices of the hand count."""
+    path = extracted[MIRROR_CELL]
+    print(f"checking the extracted netlist {path} against the hand count")
+    name, ports, found, models = mirror_count(path.read_text())
+    assert name == MIRROR_CELL
+    assert [port.upper() for port in ports] == MIRROR_PORTS
+    assert models == {"sky130_fd_pr__pfet_01v8_lvt"}
+    sizes = Counter()
+    for (terminals, w, l), count in found.items():
+        sizes[(terminals, format_size(float(w)), format_size(float(l)))] += count
+    found = sizes
+    print(f"  found {sum(found.values())} devices, counted {sum(MIRROR_DEVICES.values())} by hand")
+    assert found == MIRROR_DEVICES
 
 
 # Sizes that the netlist must write back exactly, in um

@@ -2,9 +2,11 @@
 
 import pytest
 
-from dilconveyor.centroid_pair import CentroidPair
 from dilconveyor.devices import ParameterError
-from dilconveyor.matched_pair import MatchedPair
+from dilconveyor.primitives.cascode_mirror import CascodeMirror
+from dilconveyor.primitives.centroid_pair import CentroidPair
+from dilconveyor.primitives.matched_pair import MatchedPair
+from dilconveyor.primitives.unit_array import UnitArray
 
 
 def matched(**changes):
@@ -17,6 +19,20 @@ def matched(**changes):
 def centroid(pattern, units_a, units_b):
     """Return a maker of a CentroidPair with a pattern and unit counts."""
     return lambda: CentroidPair("nfet_01v8_lvt", w=1, l=1, units_a=units_a, units_b=units_b, pattern=pattern)
+
+
+def mirror(**changes):
+    """Return a maker of a CascodeMirror that changes some values of a valid set."""
+    values = dict(device="nfet_01v8_lvt", w=2, l=2, ratios=(1, 2), w_cascode=2, l_cascode=1)
+    values.update(changes)
+    return lambda: CascodeMirror(**values)
+
+
+def array(**changes):
+    """Return a maker of a UnitArray that changes some values of a valid set."""
+    values = dict(unit="nfet_01v8_lvt", w=2, l=1, rows=2, columns=2)
+    values.update(changes)
+    return lambda: UnitArray(**values)
 
 
 # Each limit as a case just past it, a case just within it and the parameter that the error names
@@ -41,6 +57,22 @@ LIMITS = [
     ("units-b-0", matched(units_b=0), matched(units_b=1), "units_b"),
     ("w-none", matched(w=None), matched(w=1), "w"),
     ("units-string", matched(units_a="2"), matched(units_a=2), "units_a"),
+    ("abab-one-repeat", centroid("ABAB", 2, 2), centroid("ABAB", 4, 4), "pattern"),
+    ("mirror-ratio-0", mirror(ratios=(1, 0)), mirror(ratios=(1, 1)), "ratios"),
+    ("mirror-no-output", mirror(ratios=()), mirror(ratios=(1,)), "ratios"),
+    ("mirror-ratio-string", mirror(ratios="12"), mirror(ratios=(1, 2)), "ratios"),
+    ("mirror-cascode-l-min", mirror(device="pfet_01v8_lvt", l_cascode=0.345),
+     mirror(device="pfet_01v8_lvt", l_cascode=0.35), "l_cascode"),
+    ("mirror-cascode-w-min", mirror(w_cascode=0.415), mirror(w_cascode=0.42), "w_cascode"),
+    ("mirror-cascode-missing", mirror(l_cascode=None), mirror(l_cascode=1), "w_cascode"),
+    ("mirror-plain-sized", mirror(cascode=False), mirror(cascode=False, w_cascode=None, l_cascode=None),
+     "w_cascode"),
+    ("mirror-cascode-flag", mirror(cascode=1), mirror(cascode=True), "cascode"),
+    ("array-rows-0", array(rows=0), array(rows=1), "rows"),
+    ("array-one-unit", array(rows=1, columns=1), array(rows=1, columns=2), "columns"),
+    ("array-unit", array(unit="nodevice"), array(unit="nfet_01v8_lvt"), "unit"),
+    ("array-l-min", array(l=0.145), array(l=0.15), "l"),
+    ("array-ring-flag", array(dummy_ring="yes"), array(dummy_ring=False), "dummy_ring"),
 ]
 
 # Garbled widths

@@ -1,7 +1,7 @@
 """Common-centroid interdigitated pair with dummies."""
 
 from dilconveyor.devices import KIT, ParameterError
-from dilconveyor.pair import Pair
+from dilconveyor.primitives.pair import Pair
 from dilconveyor.rows import DUMMY
 
 # Most rows that the bundle between them can serve
@@ -24,7 +24,11 @@ def parse_pattern(pattern):
 
 
 class CentroidPair(Pair):
-    """Halves A and B interleaved by a pattern that repeats along each row."""
+    """Halves A and B interleaved by a pattern that repeats along each row.
+
+    Every second repeat is mirrored, so that ABAB with two repeats gives ABABBABA. A pattern and
+    unit count whose halves would not share one centroid are refused.
+    """
 
     prefix = "ccpair"
 
@@ -49,12 +53,29 @@ class CentroidPair(Pair):
                                             f"with {units_b} B")
         self.repeats = units_a // count_a
 
+        # Refuse a placement whose halves do not share their centroid
+        centroids = {}
+        for half in "AB":
+            places = [(index, column) for index, row in enumerate(self.rows())
+                      for column, kind in enumerate(row) if kind == half]
+            centroids[half] = tuple(sum(place[axis] for place in places) / len(places) for axis in (0, 1))
+        if centroids["A"] != centroids["B"]:
+            raise ParameterError("pattern", f"{self.pattern} with {units_a} units per half puts the centroid "
+                                            f"of A at row {centroids['A'][0]:g}, column {centroids['A'][1]:g} "
+                                            f"and that of B at row {centroids['B'][0]:g}, "
+                                            f"column {centroids['B'][1]:g}")
+
     @property
     def name(self):
         return f"{super().name}_{self.pattern.lower().replace('/', '_')}"
 
     def rows(self):
-        return [DUMMY + row * self.repeats + DUMMY for row in self.pattern_rows]
+        """Repeat each row's pattern, mirrored at every second repeat, between two dummies."""
+        rows = []
+        for row in self.pattern_rows:
+            repeats = "".join(row if index % 2 == 0 else row[::-1] for index in range(self.repeats))
+            rows.append(DUMMY + repeats + DUMMY)
+        return rows
 
     def row_count(self):
         return len(self.pattern_rows)

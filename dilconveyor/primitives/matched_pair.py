@@ -1,6 +1,6 @@
 """Matched pair."""
 
-from dilconveyor.pair import Pair
+from dilconveyor.primitives.pair import Pair
 from dilconveyor.rows import DUMMY
 
 

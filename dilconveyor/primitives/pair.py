@@ -1,9 +1,8 @@
 """Pair cells: the part that the matched and the common-centroid pair share."""
 
-from pathlib import Path
-
 from dilconveyor import magic
-from dilconveyor.devices import KIT, ParameterError, check_device, format_size
+from dilconveyor.devices import KIT, check_device, format_size
+from dilconveyor.primitives.cell import Cell, check_units, size_tag
 from dilconveyor.probe import generator_parameters
 from dilconveyor.rows import DUMMY, draw_rows
 
@@ -11,18 +10,7 @@ from dilconveyor.rows import DUMMY, draw_rows
 PORTS = ("D1", "G1", "D2", "G2", "S", "B")
 
 
-def size_tag(value):
-    """Write a size for a cell name, 0.9 as 0p9."""
-    return format_size(value).replace(".", "p")
-
-
-def check_units(parameter, value):
-    """Refuse a unit count that is not a positive whole number."""
-    if isinstance(value, bool) or not isinstance(value, int) or value < 1:
-        raise ParameterError(parameter, f"must be a whole number of at least 1, not {value!r}")
-
-
-class Pair:
+class Pair(Cell):
     """Two transistor halves, A and B, built from units with a dummy at each row end."""
 
     prefix = "pair"
@@ -76,19 +64,3 @@ class Pair:
             })
         return magic.render("cell.tcl.j2", cell=self.name, model=self.device.model, units=units,
                             paint=art.paint, labels=art.labels, gds=str(gds_path))
-
-    def build(self, build_dir):
-        """Write the cell's netlist and GDS under a build folder."""
-        build_dir = Path(build_dir).resolve()
-        netlist_path = build_dir / "netlist" / f"{self.name}.spice"
-        gds_path = build_dir / "gds" / f"{self.name}.gds"
-        run_dir = build_dir / "run" / self.name
-        for folder in (netlist_path.parent, gds_path.parent, run_dir):
-            folder.mkdir(parents=True, exist_ok=True)
-        netlist_path.write_text(self.netlist())
-        if gds_path.exists():
-            gds_path.unlink()
-        magic.run(self.layout_script(run_dir, gds_path), run_dir / "cell")
-        if not gds_path.is_file():
-            raise magic.MagicError(f"magic wrote no {gds_path}")
-        return netlist_path, gds_path

@@ -48,8 +48,8 @@ of release 2, since nothing imports them yet.
 ## Using the primitives
 
 ```python
-from dilconveyor.matched_pair import MatchedPair
-from dilconveyor.centroid_pair import CentroidPair
+from dilconveyor.primitives.matched_pair import MatchedPair
+from dilconveyor.primitives.centroid_pair import CentroidPair
 
 pair = MatchedPair("nfet_01v8_lvt", w=2, l=1, units_a=2, units_b=2)
 centroid = CentroidPair("nfet_03v3_nvt", w=4, l=0.9, units_a=4, units_b=4, pattern="ABBA/BAAB")
