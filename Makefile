@@ -4,7 +4,7 @@ PYTHON ?= python3
 BUILD ?= build
 CONFIGS := signoff/primitives.toml
 
-.PHONY: all install build test signoff
+.PHONY: all install build test signoff check-layout
 
 # Run the main job
 all: install build signoff
@@ -16,6 +16,10 @@ install:
 # Draw every cell and write its netlist
 build:
 	$(PYTHON) -m dilconveyor.build --build $(BUILD)
+
+# Check the dummies and centroids of every built layout
+check-layout:
+	$(PYTHON) -m dilconveyor.check $(BUILD)/gds
 
 # Run the tests
 test:

@@ -3,6 +3,7 @@
 from dilconveyor.primitives.cascode_mirror import CascodeMirror
 from dilconveyor.primitives.centroid_pair import CentroidPair
 from dilconveyor.primitives.matched_pair import MatchedPair
+from dilconveyor.primitives.unit_array import UnitArray
 
 # Three sets of each drawn primitive
 PARAMETER_SETS = [
@@ -15,4 +16,7 @@ PARAMETER_SETS = [
     CascodeMirror("nfet_01v8_lvt", w=2, l=2, ratios=(1,), w_cascode=2, l_cascode=1),
     CascodeMirror("pfet_01v8_lvt", w=2, l=2, ratios=(2, 4), w_cascode=2, l_cascode=1),
     CascodeMirror("nfet_01v8_lvt", w=2, l=2, ratios=(4,), cascode=False),
+    UnitArray("cap_mim_m3_1", w=10, l=10, rows=2, columns=2),
+    UnitArray("cap_mim_m3_1", w=10, l=10, rows=3, columns=3),
+    UnitArray("nfet_01v8_lvt", w=2, l=1, rows=4, columns=4),
 ]

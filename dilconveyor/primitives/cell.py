@@ -17,6 +17,16 @@ def check_units(parameter, value):
         raise ParameterError(parameter, f"must be a whole number of at least 1, not {value!r}")
 
 
+def grid_centroids(rows, kinds):
+    """Return the centroid of each kind of unit in rows of letters, as (row, column) means."""
+    centroids = {}
+    for kind in kinds:
+        places = [(index, column) for index, row in enumerate(rows)
+                  for column, letter in enumerate(row) if letter == kind]
+        centroids[kind] = tuple(sum(place[axis] for place in places) / len(places) for axis in (0, 1))
+    return centroids
+
+
 class Cell:
     """A primitive that writes its netlist and its layout by separate code paths."""
 

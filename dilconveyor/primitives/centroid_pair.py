@@ -1,6 +1,7 @@
 """Common-centroid interdigitated pair with dummies."""
 
 from dilconveyor.devices import KIT, ParameterError
+from dilconveyor.primitives.cell import grid_centroids
 from dilconveyor.primitives.pair import Pair
 from dilconveyor.rows import DUMMY
 
@@ -54,11 +55,7 @@ class CentroidPair(Pair):
         self.repeats = units_a // count_a
 
         # Refuse a placement whose halves do not share their centroid
-        centroids = {}
-        for half in "AB":
-            places = [(index, column) for index, row in enumerate(self.rows())
-                      for column, kind in enumerate(row) if kind == half]
-            centroids[half] = tuple(sum(place[axis] for place in places) / len(places) for axis in (0, 1))
+        centroids = grid_centroids(self.rows(), "AB")
         if centroids["A"] != centroids["B"]:
             raise ParameterError("pattern", f"{self.pattern} with {units_a} units per half puts the centroid "
                                             f"of A at row {centroids['A'][0]:g}, column {centroids['A'][1]:g} "

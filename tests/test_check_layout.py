@@ -1,0 +1,424 @@
+"""Layout checker: dummies, centroids and refused inputs."""
+
+import subprocess
+import sys
+from fractions import Fraction
+
+import klayout.db as db
+import pytest
+
+from conftest import ROOT
+from dilconveyor.check import TOLERANCE_NM, CheckError, check_cell
+from dilconveyor.sets import PARAMETER_SETS
+
+# Drawn layers of the test cells
+LAYER = {
+    "diff": (65, 20), "poly": (66, 20), "licon": (66, 44), "li1": (67, 20), "mcon": (67, 44),
+    "met1": (68, 20), "met1_label": (68, 5), "met3": (70, 20), "met3_label": (70, 5),
+    "via3": (70, 44), "met4": (71, 20), "met4_label": (71, 5), "capm": (89, 44),
+}
+
+# Sizes of a drawn MOS unit in nm
+WIDTH = 2000
+LENGTH = 600
+PITCH = 2500
+ROW_PITCH = 9000
+CONTACT = 170
+STRIP = 300
+
+# Tracks above a row for the gates and below it for the diffusions, as offsets from the row in nm
+TRACKS_ABOVE = {"G1": WIDTH + 1200, "G2": WIDTH + 1800, "B": WIDTH + 2400}
+TRACKS_BELOW = {"S": -1000, "D1": -1600, "D2": -2200, "B": -2800}
+
+# Gate, left and right nets of each unit kind
+KINDS = {
+    "A": ("G1", "S", "D1"),
+    "B": ("G2", "S", "D2"),
+    "D": ("B", "B", "B"),
+    "X": ("B", "S", "B"),
+}
+
+# Sizes of a drawn MIM unit in nm
+MIM_PITCH = 5000
+
+# Top and bottom plate nets of each MIM unit kind
+MIM_KINDS = {"1": ("C1", "CB"), "2": ("C2", "CB"), "D": ("B", "B"), "E": ("B", "CB")}
+
+
+
+def box(cell, layout, layer, left, bottom, right, top):
+    """Draw one box."""
+    cell.shapes(layout.layer(*LAYER[layer])).insert(db.Box(left, bottom, right, top))
+
+
+def label(cell, layout, layer, name, x, y):
+    """Write one label."""
+    cell.shapes(layout.layer(*LAYER[layer])).insert(db.Text(name, db.Trans(x, y)))
+
+
+def contact(cell, layout, layer, x, y):
+    """Draw a square cut centred on a point."""
+    half = CONTACT // 2
+    box(cell, layout, layer, x - half, y - half, x + half, y + half)
+
+
+def draw_pair(path, rows, shifts=None, lengths=None, labels=True, skip=(), subcell=False):
+    """Write a GDS of MOS units in rows, wired on first metal tracks with one label on each.
+
+    A row is a string of unit kinds. Shifts move a unit by (dx, dy) nm and lengths set its gate
+    length, both keyed by (row, column). Skip names the labels to leave out.
+    """
+    shifts, lengths = shifts or {}, lengths or {}
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell(path.stem)
+    track_left, track_right = -1000, max(len(row) for row in rows) * PITCH + 1000
+
+    for row_index, row in enumerate(rows):
+        base = -row_index * ROW_PITCH
+
+        # Draw and label the tracks of the row
+        for tracks in (TRACKS_ABOVE, TRACKS_BELOW):
+            for name, offset in tracks.items():
+                y = base + offset
+                box(top, layout, "met1", track_left, y, track_right, y + STRIP)
+                if labels and name not in skip:
+                    label(top, layout, "met1_label", name, track_left + STRIP // 2, y + STRIP // 2)
+
+        for column, kind in enumerate(row):
+            dx, dy = shifts.get((row_index, column), (0, 0))
+            length = lengths.get((row_index, column), LENGTH)
+            x0, y0 = column * PITCH + dx, base + dy
+
+            # Draw the device, in a subcell when asked
+            device = layout.create_cell(f"device_{row_index}_{column}") if subcell else top
+            box(device, layout, "diff", x0, y0, x0 + 1000 + length, y0 + WIDTH)
+            box(device, layout, "poly", x0 + 500, y0 - 400, x0 + 500 + length, y0 + WIDTH + 800)
+            if subcell:
+                top.insert(db.CellInstArray(device.cell_index(), db.Trans()))
+
+            # Run the gate up to its track
+            gate, left, right = KINDS[kind]
+            gate_x = x0 + 500 + length // 2
+            track = base + TRACKS_ABOVE[gate]
+            contact(device, layout, "licon", gate_x, y0 + WIDTH + 535)
+            box(top, layout, "li1", gate_x - 150, y0 + WIDTH + 400, gate_x + 150, track + STRIP)
+            contact(top, layout, "mcon", gate_x, track + STRIP // 2)
+
+            # Run both diffusion sides down to their tracks
+            for net, side_x in ((left, x0 + 250), (right, x0 + 750 + length)):
+                track = base + TRACKS_BELOW[net]
+                contact(device, layout, "licon", side_x, y0 + WIDTH // 2)
+                box(top, layout, "li1", side_x - 150, track, side_x + 150, y0 + WIDTH // 2 + 150)
+                contact(top, layout, "mcon", side_x, track + STRIP // 2)
+    layout.write(str(path))
+    return path
+
+
+def draw_mim(path, rows):
+    """Write a GDS of MIM units in rows, each plate labelled on its own metal.
+
+    A dummy ties its top plate to its bottom plate through a via3 beside the capm shape.
+    """
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell(path.stem)
+    for row_index, row in enumerate(rows):
+        for column, kind in enumerate(row):
+            x0, y0 = column * MIM_PITCH, -row_index * MIM_PITCH
+            plate, bottom = MIM_KINDS[kind]
+
+            # Draw the plates and the via3 on the capm shape
+            box(top, layout, "met3", x0, y0, x0 + 4000, y0 + 4000)
+            box(top, layout, "capm", x0 + 500, y0 + 500, x0 + 3500, y0 + 3500)
+            box(top, layout, "via3", x0 + 1500, y0 + 1500, x0 + 2500, y0 + 2500)
+            box(top, layout, "met4", x0 + 1000, y0 + 1000, x0 + 3000, y0 + 3000)
+            label(top, layout, "met3_label", bottom, x0 + 250, y0 + 250)
+
+            # Tie a dummy's plates together beside the capm shape, else label the top plate
+            if kind == "D":
+                box(top, layout, "met4", x0 + 3000, y0 + 1000, x0 + 3900, y0 + 3000)
+                box(top, layout, "via3", x0 + 3600, y0 + 1500, x0 + 3800, y0 + 1800)
+            else:
+                label(top, layout, "met4_label", plate, x0 + 2000, y0 + 2000)
+    layout.write(str(path))
+    return path
+
+
+def run_check(path):
+    """Check one file and print what the checker found."""
+    report = check_cell(path)
+    print(f"{report.cell}: {len(report.units)} units, {len(report.rows)} rows, {report.dummies} dummies")
+    for pair in report.centroids:
+        print(f"  {pair.first} to {pair.second}: {pair.distance_nm:.3f} nm")
+    for line in report.findings:
+        print(f"  {line}")
+    return report
+
+
+def refused(path):
+    """Return the message of the CheckError that a file raises."""
+    with pytest.raises(CheckError) as caught:
+        check_cell(path)
+    print(f"refused: {caught.value}")
+    return str(caught.value)
+
+
+def test_clean_pair(tmp_path):
+    """A common-centroid pair with dummies at both ends has no finding."""
+    report = run_check(draw_pair(tmp_path / "ccpair_clean.gds", ["DABBAD"]))
+    assert report.findings == []
+    assert (len(report.units), len(report.rows), report.dummies) == (6, 1, 2)
+    assert [pair.distance_nm for pair in report.centroids] == [0]
+
+
+def test_clean_pair_in_subcells(tmp_path):
+    """Devices drawn in subcells are flattened into the top cell."""
+    report = run_check(draw_pair(tmp_path / "ccpair_nested.gds", ["DABBAD"], subcell=True))
+    assert report.findings == []
+    assert (len(report.units), report.dummies) == (6, 2)
+
+
+def test_two_rows_need_no_column_dummies(tmp_path):
+    """A cell of two rows is no array, so its column ends may be active units."""
+    report = run_check(draw_pair(tmp_path / "ccpair_two_rows.gds", ["DABBAD", "DBAABD"]))
+    assert report.findings == []
+    assert (len(report.rows), len(report.columns), report.dummies) == (2, 6, 4)
+
+
+def test_centroid_just_within(tmp_path):
+    """Half G1 off by exactly the tolerance passes."""
+    shift = 2 * TOLERANCE_NM
+    report = run_check(draw_pair(tmp_path / "ccpair_within.gds", ["DABBAD"], shifts={(0, 1): (shift, 0)}))
+    assert report.centroids[0].distance_nm == TOLERANCE_NM
+    assert report.findings == []
+
+
+def test_centroid_just_past(tmp_path):
+    """Half G1 off by 1.118 times the tolerance is reported with its x and y parts."""
+    shift = 2 * TOLERANCE_NM
+    report = run_check(draw_pair(tmp_path / "ccpair_past.gds", ["DABBAD"], shifts={(0, 1): (shift, TOLERANCE_NM)}))
+    pair = report.centroids[0]
+    assert (pair.dx, pair.dy) == (-TOLERANCE_NM, Fraction(-TOLERANCE_NM, 2))
+    assert report.findings == [
+        f"centroid offset: ccpair_past G1 to G2 {pair.distance_nm / 1000:.4f} um "
+        f"(x {-TOLERANCE_NM / 1000:+.4f}, y {-TOLERANCE_NM / 2000:+.4f} um), more than {TOLERANCE_NM} nm"]
+
+
+@pytest.mark.parametrize("moved, column, sign", [("G1", 1, -1), ("G2", 2, 1)])
+def test_centroid_either_half_moved(tmp_path, moved, column, sign):
+    """Moving either half by 3 nm is reported, with the x part pointing from G1 to G2."""
+    report = run_check(draw_pair(tmp_path / f"ccpair_moved_{moved}.gds", ["DABBAD"], shifts={(0, column): (3, 0)}))
+    pair = report.centroids[0]
+    assert (pair.dx, pair.dy) == (Fraction(3, 2) * sign, 0)
+    assert len(report.findings) == 1
+    assert report.findings[0].startswith(f"centroid offset: ccpair_moved_{moved} G1 to G2 0.0015 um (x {sign * 0.0015:+.4f},")
+
+
+def test_centroid_by_hand(tmp_path):
+    """The G1 centroid of two unequal gates matches a hand calculation.
+
+    The A gates are 400 nm long at x 3000 to 3400 and 800 nm long at x 5500 to 6300, both 2000 nm
+    wide from y 0. Their centroid is at x (800000 * 3200 + 1600000 * 5900) / 2400000 = 5000 nm
+    and y 1000 nm. The B gate of 600 nm lies at x 8000 to 8600, 3300 nm to the right.
+    """
+    report = run_check(draw_pair(tmp_path / "ccpair_hand.gds", ["DAABD"], lengths={(0, 1): 400, (0, 2): 800}))
+    pair = report.centroids[0]
+    assert pair.first_at == (5000, 1000)
+    assert pair.second_at == (8300, 1000)
+    assert report.findings == ["centroid offset: ccpair_hand G1 to G2 3.3000 um (x +3.3000, y +0.0000 um), "
+                               f"more than {TOLERANCE_NM} nm"]
+
+
+def test_matched_pair_not_judged(tmp_path):
+    """A matched pair's halves lie side by side, so their distance is printed but not reported."""
+    report = run_check(draw_pair(tmp_path / "pair_side.gds", ["DAABBD"]))
+    pair = report.centroids[0]
+    assert (pair.dx, pair.dy, pair.judged) == (2 * PITCH, 0, False)
+    assert report.findings == []
+
+
+def test_dummy_missing_left(tmp_path):
+    """A row that begins with an active unit is reported at its left end."""
+    report = run_check(draw_pair(tmp_path / "left.gds", ["ABBAD"]))
+    assert report.findings == ["dummy missing: left row 1 left end, unit at (0.800, 1.000) um"]
+
+
+def test_dummy_missing_right(tmp_path):
+    """A row that ends with an active unit is reported at its right end."""
+    report = run_check(draw_pair(tmp_path / "right.gds", ["DABBA"]))
+    assert report.findings == ["dummy missing: right row 1 right end, unit at (10.800, 1.000) um"]
+
+
+def test_dummy_missing_column_top(tmp_path):
+    """An array of three rows with a half-tied unit atop a column is reported at that column."""
+    report = run_check(draw_pair(tmp_path / "top.gds", ["DDXDDD", "DABBAD", "DDDDDD"]))
+    assert report.findings == ["dummy missing: top column 3 top end, unit at (5.800, 1.000) um"]
+
+
+def test_dummy_missing_column_bottom(tmp_path):
+    """An array of three rows with a half-tied unit below a column is reported at that column."""
+    report = run_check(draw_pair(tmp_path / "bottom.gds", ["DDDDDD", "DABBAD", "DDDXDD"]))
+    assert report.findings == ["dummy missing: bottom column 4 bottom end, unit at (8.300, -17.000) um"]
+
+
+def test_clean_mim_row(tmp_path):
+    """A MIM row of C1 and C2 in common centroid with tied dummies has no finding."""
+    report = run_check(draw_mim(tmp_path / "array_mim.gds", ["D1221D"]))
+    assert report.findings == []
+    assert [(pair.first, pair.second, pair.distance_nm) for pair in report.centroids] == [("C1", "C2", 0)]
+    assert report.dummies == 2
+
+
+def test_mim_dummy_missing(tmp_path):
+    """A MIM unit on the bulk whose bottom plate is elsewhere is no dummy."""
+    report = run_check(draw_mim(tmp_path / "array_mim_end.gds", ["D1221E"]))
+    assert report.findings == ["dummy missing: array_mim_end row 1 right end, unit at (27.000, 2.000) um"]
+
+
+def test_missing_gds(tmp_path):
+    """A file that does not exist fails."""
+    assert "no such GDS file" in refused(tmp_path / "absent.gds")
+
+
+def test_garbage_gds(tmp_path):
+    """A file of garbage bytes fails."""
+    path = tmp_path / "garbage.gds"
+    path.write_bytes(bytes(range(7, 250)) * 4)
+    assert "not a GDS file" in refused(path)
+
+
+def test_truncated_gds(tmp_path):
+    """A GDS cut short fails."""
+    path = draw_pair(tmp_path / "cut.gds", ["DABBAD"])
+    path.write_bytes(path.read_bytes()[:300])
+    assert "unreadable GDS" in refused(path)
+
+
+def test_no_labels(tmp_path):
+    """A cell without port labels fails."""
+    assert "no port labels" in refused(draw_pair(tmp_path / "bare.gds", ["DABBAD"], labels=False))
+
+
+def test_no_bulk_label(tmp_path):
+    """A cell without the bulk label fails."""
+    assert "no bulk label B" in refused(draw_pair(tmp_path / "nobulk.gds", ["DABBAD"], skip={"B"}))
+
+
+def test_stray_label(tmp_path):
+    """A label off every conductor of its layer fails."""
+    path = draw_pair(tmp_path / "stray.gds", ["DABBAD"])
+    layout = db.Layout()
+    layout.read(str(path))
+    label(layout.top_cell(), layout, "met1_label", "S", 0, -20000)
+    layout.write(str(path))
+    assert "label on no conductor: S at (0.000, -20.000) um on met1" in refused(path)
+
+
+def test_no_units(tmp_path):
+    """A cell of labelled metal alone fails."""
+    path = tmp_path / "empty.gds"
+    layout = db.Layout()
+    top = layout.create_cell("empty")
+    box(top, layout, "met1", 0, 0, 1000, 1000)
+    label(top, layout, "met1_label", "B", 500, 500)
+    layout.write(str(path))
+    assert "no units" in refused(path)
+
+
+def test_one_half_unlabelled(tmp_path):
+    """A cell with G1 but no G2 label fails."""
+    assert "label G1 without G2" in refused(draw_pair(tmp_path / "half.gds", ["DABBAD"], skip={"G2"}))
+
+
+def test_gate_with_one_side(tmp_path):
+    """A poly that covers the end of a diffusion makes a gate with one side, which fails."""
+    path = draw_pair(tmp_path / "oneside.gds", ["DABBAD"])
+    layout = db.Layout()
+    layout.read(str(path))
+    box(layout.top_cell(), layout, "poly", 1400, -400, 1700, WIDTH + 400)
+    layout.write(str(path))
+    assert "the gate at (1.500, 1.000) um has diffusion on 1 side, not on 2" in refused(path)
+
+
+def test_capacitor_without_bottom_plate(tmp_path):
+    """A capm shape with no met3 under it fails."""
+    path = tmp_path / "floating.gds"
+    layout = db.Layout()
+    top = layout.create_cell("floating")
+    box(top, layout, "capm", 0, 0, 3000, 3000)
+    box(top, layout, "via3", 1000, 1000, 2000, 2000)
+    box(top, layout, "met4", 500, 500, 2500, 2500)
+    label(top, layout, "met4_label", "B", 1500, 1500)
+    layout.write(str(path))
+    assert "the capm shape at (1.500, 1.500) um has no met3 under it" in refused(path)
+
+
+def test_two_names_on_one_net(tmp_path):
+    """Two port names on one net fail."""
+    path = draw_pair(tmp_path / "short.gds", ["DABBAD"])
+    layout = db.Layout()
+    layout.read(str(path))
+    label(layout.top_cell(), layout, "met1_label", "S", 0, TRACKS_ABOVE["G1"] + STRIP // 2)
+    layout.write(str(path))
+    assert "lie on one net" in refused(path)
+
+
+def test_half_without_units(tmp_path):
+    """A G1 label with no gate on its net fails."""
+    assert "no unit has G1 as its control net" in refused(draw_pair(tmp_path / "nog1.gds", ["DBBD"]))
+
+
+def test_no_top_cell(tmp_path):
+    """A file of two top cells, neither named after it, fails."""
+    path = tmp_path / "two.gds"
+    layout = db.Layout()
+    layout.create_cell("first")
+    layout.create_cell("second")
+    layout.write(str(path))
+    assert "no cell named two and 2 top cells" in refused(path)
+
+
+def command(*arguments):
+    """Run the check command and print its output."""
+    result = subprocess.run([sys.executable, "-m", "dilconveyor.check", *map(str, arguments)],
+                            cwd=ROOT, capture_output=True, text=True, timeout=120)
+    print(result.stdout + result.stderr)
+    return result
+
+
+def test_command_fails_on_finding(tmp_path):
+    """The command exits non-zero when a cell has a finding."""
+    draw_pair(tmp_path / "ccpair_clean.gds", ["DABBAD"])
+    draw_pair(tmp_path / "left.gds", ["ABBAD"])
+    result = command(tmp_path)
+    assert result.returncode == 1
+    assert "check: [2/2] left: 5 units in 1 row, 1 dummy, G1 to G2 0.0000 um" in result.stdout
+    assert "dummy missing: left row 1 left end" in result.stdout
+
+
+def test_command_passes_clean_file(tmp_path):
+    """The command exits zero on a clean file."""
+    result = command(draw_pair(tmp_path / "ccpair_clean.gds", ["DABBAD"]))
+    assert result.returncode == 0
+    assert "check: [1/1] ccpair_clean: 6 units in 1 row, 2 dummies, G1 to G2 0.0000 um" in result.stdout
+    assert result.stdout.rstrip().endswith("check: PASS")
+
+
+def test_command_fails_on_error(tmp_path):
+    """The command exits non-zero on a missing file and on a folder without GDS."""
+    (tmp_path / "empty").mkdir()
+    result = command(tmp_path / "absent.gds", tmp_path / "empty")
+    assert result.returncode == 1
+    assert "holds no GDS file" in result.stdout
+    assert "no such GDS file" in result.stdout
+
+
+
+@pytest.mark.magic
+@pytest.mark.parametrize("name", [cell.name for cell in PARAMETER_SETS])
+def test_built_cells(built_cells, name):
+    """Every built cell has no finding."""
+    assert name in built_cells
+    report = run_check(ROOT / "build" / "gds" / f"{name}.gds")
+    assert report.findings == []
