@@ -6,11 +6,9 @@ from dataclasses import dataclass
 from functools import lru_cache
 from pathlib import Path
 
-import klayout.db as db
-
 from dilconveyor import magic
 from dilconveyor.devices import DEVICES, ParameterError, format_size, on_grid, pdk_root
-from dilconveyor.probe import Box
+from dilconveyor.probe import Box, read_probe
 from dilconveyor.rows import RING_WIDTH, RING_SPACE, VIA2_SIZE, VIA_SIZE, Artwork, draw_ring
 
 # Generated unit and the cell's ports
@@ -137,21 +135,7 @@ def mim_netlist_lines(width, length, groups, dummy_ring):
 
 def read_mim(gds_path):
     """Read the cap, bottom plate and both fourth-metal shapes of a probe GDS in nm."""
-    layout = db.Layout()
-    layout.read(str(gds_path))
-    top = layout.top_cell()
-    scale = layout.dbu * 1000
-
-    # Collect the merged boxes of one layer
-    def boxes(layer):
-        index = layout.find_layer(*layer)
-        if index is None:
-            return []
-        region = db.Region(top.begin_shapes_rec(index)).merged()
-        return [Box(*(round(value * scale) for value in (p.left, p.bottom, p.right, p.top)))
-                for p in (polygon.bbox() for polygon in region.each())]
-
-    capms, metals3, metals4 = boxes(CAPM), boxes(MET3), boxes(MET4)
+    _, (capms, metals3, metals4) = read_probe(gds_path, (CAPM, MET3, MET4))
     if len(capms) != 1 or len(metals3) != 1 or len(metals4) != 2:
         raise magic.MagicError(f"probe found {len(capms)} capm, {len(metals3)} metal3 and {len(metals4)} "
                                f"metal4 shapes, expected 1, 1 and 2")

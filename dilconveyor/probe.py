@@ -57,25 +57,30 @@ def generator_parameters(width, length, gate_side):
     ]
 
 
-def read_shapes(gds_path):
-    """Read the diffusion, first metal and extent of a probe GDS in nm."""
+def read_probe(gds_path, layers):
+    """Read a probe GDS and return its extent and the merged boxes of each layer, in nm."""
     layout = db.Layout()
     layout.read(str(gds_path))
     top = layout.top_cell()
     scale = layout.dbu * 1000
 
-    # Collect boxes of two layers
-    def boxes(layer):
-        index = layout.find_layer(*layer)
-        if index is None:
-            return []
-        region = db.Region(top.begin_shapes_rec(index)).merged()
-        return [Box(*(round(value * scale) for value in (p.left, p.bottom, p.right, p.top)))
-                for p in (polygon.bbox() for polygon in region.each())]
+    # Turn a box of database units into nm
+    def nanometres(box):
+        return Box(*(round(value * scale) for value in (box.left, box.bottom, box.right, box.top)))
 
-    extent = top.bbox()
-    extent_box = Box(*(round(value * scale) for value in (extent.left, extent.bottom, extent.right, extent.top)))
-    return extent_box, boxes(DIFF), boxes(MET1)
+    # Collect the merged boxes of each layer
+    found = []
+    for layer in layers:
+        index = layout.find_layer(*layer)
+        region = db.Region() if index is None else db.Region(top.begin_shapes_rec(index)).merged()
+        found.append([nanometres(polygon.bbox()) for polygon in region.each()])
+    return nanometres(top.bbox()), found
+
+
+def read_shapes(gds_path):
+    """Read the diffusion, first metal and extent of a probe GDS in nm."""
+    extent, (diffs, metals) = read_probe(gds_path, (DIFF, MET1))
+    return extent, diffs, metals
 
 
 def classify(extent, diffs, metals, gate_side):

@@ -1,13 +1,11 @@
 """Cascode mirror with integer ratios."""
 
-from dilconveyor import magic
-from dilconveyor.devices import KIT, ParameterError, check_device, format_size
-from dilconveyor.primitives.cell import Cell, check_units, size_tag
-from dilconveyor.probe import generator_parameters
-from dilconveyor.rows import Row, Slot, draw_stacked_rows
+from dilconveyor.devices import KIT, ParameterError, check_device
+from dilconveyor.primitives.cell import StackedCell, check_units, size_tag
+from dilconveyor.rows import Row, Slot
 
 
-class CascodeMirror(Cell):
+class CascodeMirror(StackedCell):
     """One input unit and outputs of whole numbers of identical units, with or without cascodes.
 
     Output k has ratios[k - 1] units of the mirror device, so every ratio is a count of units.
@@ -81,24 +79,3 @@ class CascodeMirror(Cell):
                         for stem, count, drain, top in self.branches() for unit in range(1, count + 1)]
             rows.append(Row(self.w_cascode, self.l_cascode, (Slot("DUMMY3"), *cascodes, Slot("DUMMY4"))))
         return rows
-
-    def netlist(self):
-        model = self.device.model
-        lines = [f"* {self.name}: generated netlist, written by dilconveyor from the cell's parameters",
-                 f".subckt {self.name} {' '.join(self.ports)}"]
-        for row in self.rows():
-            size = f"w={format_size(row.width)} l={format_size(row.length)}"
-            for slot in row.slots:
-                if slot.dummy:
-                    lines.append(f"X{slot.name} B B B B {model} {size}")
-                else:
-                    lines.append(f"X{slot.name} {slot.drain} {slot.gate} {slot.source} B {model} {size}")
-        lines.append(f".ends {self.name}")
-        return "\n".join(lines) + "\n"
-
-    def layout_script(self, run_dir, gds_path):
-        art = draw_stacked_rows(self.device, self.rows(), self.ports, run_dir)
-        units = [{"name": f"{unit.name}_{unit.row}_{unit.column}", "x": unit.x, "y": unit.y,
-                  "parameters": generator_parameters(unit.width, unit.length, "top")} for unit in art.units]
-        return magic.render("cell.tcl.j2", cell=self.name, model=self.device.model, units=units,
-                            paint=art.paint, labels=art.labels, gds=str(gds_path))

@@ -1,9 +1,11 @@
-"""Primitive cells: the parameter checks and the build step that every primitive shares."""
+"""Primitive cells: the parameter checks, netlist and build step that the primitives share."""
 
 from pathlib import Path
 
 from dilconveyor import magic
 from dilconveyor.devices import ParameterError, format_size
+from dilconveyor.probe import generator_parameters
+from dilconveyor.rows import draw_stacked_rows
 
 
 def size_tag(value):
@@ -17,22 +19,32 @@ def check_units(parameter, value):
         raise ParameterError(parameter, f"must be a whole number of at least 1, not {value!r}")
 
 
-def grid_centroids(rows, kinds):
-    """Return the centroid of each kind of unit in rows of letters, as (row, column) means."""
+def check_shared_centroid(parameter, placement, rows, kinds):
+    """Refuse rows of letters whose two kinds of unit do not share one centroid."""
     centroids = {}
     for kind in kinds:
         places = [(index, column) for index, row in enumerate(rows)
                   for column, letter in enumerate(row) if letter == kind]
         centroids[kind] = tuple(sum(place[axis] for place in places) / len(places) for axis in (0, 1))
-    return centroids
+    first, second = kinds
+    if centroids[first] != centroids[second]:
+        raise ParameterError(parameter, f"{placement} puts the centroid of {first} at row {centroids[first][0]:g}, "
+                                        f"column {centroids[first][1]:g} and that of {second} at row "
+                                        f"{centroids[second][0]:g}, column {centroids[second][1]:g}")
 
 
 class Cell:
     """A primitive that writes its netlist and its layout by separate code paths."""
 
+    def device_lines(self):
+        """List the device lines of the netlist."""
+        raise NotImplementedError
+
     def netlist(self):
         """Write the cell's netlist from its parameters alone."""
-        raise NotImplementedError
+        lines = [f"* {self.name}: generated netlist, written by dilconveyor from the cell's parameters",
+                 f".subckt {self.name} {' '.join(self.ports)}", *self.device_lines(), f".ends {self.name}"]
+        return "\n".join(lines) + "\n"
 
     def layout_script(self, run_dir, gds_path):
         """Write the Magic Tcl that draws the cell."""
@@ -53,3 +65,30 @@ class Cell:
         if not gds_path.is_file():
             raise magic.MagicError(f"magic wrote no {gds_path}")
         return netlist_path, gds_path
+
+
+class StackedCell(Cell):
+    """A primitive whose transistor units lie in stacked rows, each with its own channels."""
+
+    def rows(self):
+        """Return the rows of units."""
+        raise NotImplementedError
+
+    def device_lines(self):
+        model = self.device.model
+        lines = []
+        for row in self.rows():
+            size = f"w={format_size(row.width)} l={format_size(row.length)}"
+            for slot in row.slots:
+                if slot.dummy:
+                    lines.append(f"X{slot.name} B B B B {model} {size}")
+                else:
+                    lines.append(f"X{slot.name} {slot.drain} {slot.gate} {slot.source} B {model} {size}")
+        return lines
+
+    def layout_script(self, run_dir, gds_path):
+        art = draw_stacked_rows(self.device, self.rows(), self.ports, run_dir)
+        units = [{"name": f"{unit.name}_{unit.row}_{unit.column}", "x": unit.x, "y": unit.y,
+                  "parameters": generator_parameters(unit.width, unit.length, "top")} for unit in art.units]
+        return magic.render("cell.tcl.j2", cell=self.name, model=self.device.model, units=units,
+                            paint=art.paint, labels=art.labels, gds=str(gds_path))

@@ -1,7 +1,7 @@
 """Common-centroid interdigitated pair with dummies."""
 
 from dilconveyor.devices import KIT, ParameterError
-from dilconveyor.primitives.cell import grid_centroids
+from dilconveyor.primitives.cell import check_shared_centroid
 from dilconveyor.primitives.pair import Pair
 from dilconveyor.rows import DUMMY
 
@@ -55,12 +55,7 @@ class CentroidPair(Pair):
         self.repeats = units_a // count_a
 
         # Refuse a placement whose halves do not share their centroid
-        centroids = grid_centroids(self.rows(), "AB")
-        if centroids["A"] != centroids["B"]:
-            raise ParameterError("pattern", f"{self.pattern} with {units_a} units per half puts the centroid "
-                                            f"of A at row {centroids['A'][0]:g}, column {centroids['A'][1]:g} "
-                                            f"and that of B at row {centroids['B'][0]:g}, "
-                                            f"column {centroids['B'][1]:g}")
+        check_shared_centroid("pattern", f"{self.pattern} with {units_a} units per half", self.rows(), "AB")
 
     @property
     def name(self):

@@ -37,20 +37,17 @@ class Pair(Cell):
         units = f"u{self.units_a}" if self.units_a == self.units_b else f"u{self.units_a}x{self.units_b}"
         return f"{self.prefix}_{self.device.short}_w{size_tag(self.w)}_l{size_tag(self.l)}_{units}"
 
-    def netlist(self):
-        """Write the cell's netlist from its parameters alone."""
+    @property
+    def ports(self):
+        return PORTS
+
+    def device_lines(self):
         model = self.device.model
         size = f"w={format_size(self.w)} l={format_size(self.l)}"
-        lines = [f"* {self.name}: generated netlist, written by dilconveyor from the cell's parameters",
-                 f".subckt {self.name} {' '.join(PORTS)}"]
-        for index in range(1, self.units_a + 1):
-            lines.append(f"XA{index} D1 G1 S B {model} {size}")
-        for index in range(1, self.units_b + 1):
-            lines.append(f"XB{index} D2 G2 S B {model} {size}")
-        for index in range(1, 2 * self.row_count() + 1):
-            lines.append(f"XDUMMY{index} B B B B {model} {size}")
-        lines.append(f".ends {self.name}")
-        return "\n".join(lines) + "\n"
+        lines = [f"XA{index} D1 G1 S B {model} {size}" for index in range(1, self.units_a + 1)]
+        lines += [f"XB{index} D2 G2 S B {model} {size}" for index in range(1, self.units_b + 1)]
+        lines += [f"XDUMMY{index} B B B B {model} {size}" for index in range(1, 2 * self.row_count() + 1)]
+        return lines
 
     def layout_script(self, run_dir, gds_path):
         """Write the Magic Tcl that draws the cell."""

@@ -1,17 +1,16 @@
 """Unit-cell array with a ring of dummies."""
 
 from dilconveyor import magic, mim_grid
-from dilconveyor.devices import DEVICES, KIT, ParameterError, check_device, check_kit, format_size
-from dilconveyor.primitives.cell import Cell, check_units, grid_centroids, size_tag
-from dilconveyor.probe import generator_parameters
-from dilconveyor.rows import Row, Slot, draw_stacked_rows
+from dilconveyor.devices import DEVICES, KIT, ParameterError, check_device, check_kit
+from dilconveyor.primitives.cell import StackedCell, check_shared_centroid, check_units, size_tag
+from dilconveyor.rows import Row, Slot
 
 # The capacitor unit and the ports of a transistor array
 MIM_UNIT = "cap_mim_m3_1"
 TRANSISTOR_PORTS = ("D1", "G1", "D2", "G2", "S", "B")
 
 
-class UnitArray(Cell):
+class UnitArray(StackedCell):
     """Rows and columns of identical units in two groups, with an optional ring of dummies.
 
     The groups alternate like a checkerboard, with group 1 at the top left, so that both share
@@ -37,12 +36,7 @@ class UnitArray(Cell):
         # Refuse a shape whose groups do not share one centroid
         if rows * columns < 2:
             raise ParameterError("columns", "an array needs at least two units, one of each group")
-        centroids = grid_centroids(self.groups(), "12")
-        if centroids["1"] != centroids["2"]:
-            raise ParameterError("columns", f"a checkerboard of {rows} x {columns} units puts the centroid of "
-                                            f"group 1 at row {centroids['1'][0]:g}, column {centroids['1'][1]:g} "
-                                            f"and that of group 2 at row {centroids['2'][0]:g}, "
-                                            f"column {centroids['2'][1]:g}")
+        check_shared_centroid("columns", f"a checkerboard of {rows} x {columns} units", self.groups(), "12")
 
         # Check the unit and its size
         if unit == MIM_UNIT:
@@ -92,34 +86,16 @@ class UnitArray(Cell):
             rows.append(Row(self.w, self.l, dummies(self.columns + 2)))
         return rows
 
-    def netlist(self):
-        lines = [f"* {self.name}: generated netlist, written by dilconveyor from the cell's parameters",
-                 f".subckt {self.name} {' '.join(self.ports)}"]
+    def device_lines(self):
         if self.device is None:
-            lines += mim_grid.mim_netlist_lines(self.w, self.l, self.groups(), self.dummy_ring)
-        else:
-            model = self.device.model
-            size = f"w={format_size(self.w)} l={format_size(self.l)}"
-            for row in self.rows():
-                for slot in row.slots:
-                    if slot.dummy:
-                        lines.append(f"X{slot.name} B B B B {model} {size}")
-                    else:
-                        lines.append(f"X{slot.name} {slot.drain} {slot.gate} {slot.source} B {model} {size}")
-        lines.append(f".ends {self.name}")
-        return "\n".join(lines) + "\n"
+            return mim_grid.mim_netlist_lines(self.w, self.l, self.groups(), self.dummy_ring)
+        return super().device_lines()
 
     def layout_script(self, run_dir, gds_path):
-        if self.device is None:
-            art = mim_grid.draw_mim_grid(self.w, self.l, self.groups(), self.dummy_ring, run_dir)
-            parameters = mim_grid.mim_parameters(self.w, self.l)
-            units = [{"name": unit.name, "x": unit.x, "y": unit.y, "parameters": parameters}
-                     for unit in art.units]
-            model = mim_grid.MODEL
-        else:
-            art = draw_stacked_rows(self.device, self.rows(), self.ports, run_dir)
-            units = [{"name": f"{unit.name}_{unit.row}_{unit.column}", "x": unit.x, "y": unit.y,
-                      "parameters": generator_parameters(unit.width, unit.length, "top")} for unit in art.units]
-            model = self.device.model
-        return magic.render("cell.tcl.j2", cell=self.name, model=model, units=units,
+        if self.device is not None:
+            return super().layout_script(run_dir, gds_path)
+        art = mim_grid.draw_mim_grid(self.w, self.l, self.groups(), self.dummy_ring, run_dir)
+        parameters = mim_grid.mim_parameters(self.w, self.l)
+        units = [{"name": unit.name, "x": unit.x, "y": unit.y, "parameters": parameters} for unit in art.units]
+        return magic.render("cell.tcl.j2", cell=self.name, model=mim_grid.MODEL, units=units,
                             paint=art.paint, labels=art.labels, gds=str(gds_path))
