@@ -18,9 +18,9 @@ views by separate code paths.
 
 Every transistor unit is a single-finger device from the kit's generator, and every capacitor
 unit is one cap_mim_m3_1 from the generator. Each ratio is a count of identical units. Every row
-or array has a dummy at each end, and each dummy is tied wholly to the bulk, so that netgen drops
-it as a shorted device. A tap ring carries the bulk B on first metal, and a cell has one
-substrate net.
+or array has a dummy at each end. Each dummy is tied wholly to the bulk, and the generated netlist
+lists it with every terminal on B, so that LVS matches it as drawn. A tap ring carries the bulk B
+on first metal, and a cell has one substrate net.
 
 ### Pairs
 
