@@ -7,7 +7,7 @@ from functools import lru_cache
 from pathlib import Path
 
 from dilconveyor import magic
-from dilconveyor.devices import DEVICES, ParameterError, format_size, on_grid, pdk_root
+from dilconveyor.devices import ParameterError, format_size, on_grid, pdk_root
 from dilconveyor.probe import Box, read_probe
 from dilconveyor.rows import RING_WIDTH, RING_SPACE, VIA2_SIZE, VIA_SIZE, Artwork, draw_ring
 
@@ -295,6 +295,6 @@ def draw_mim_grid(width, length, groups, dummy_ring, run_dir):
     art.paint.append(("metal3", label))
     art.labels.append(("CB", "metal3", label))
 
-    # Draw the psubdiff tap ring that a thin-oxide nfet cell has, which labels B
-    draw_ring(art, DEVICES["nfet_01v8_lvt"], inner)
+    # Draw the substrate tap ring, which labels B
+    draw_ring(art, inner)
     return art

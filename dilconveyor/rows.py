@@ -48,11 +48,11 @@ class Unit:
     drain_side: str
 
 
-def ring_layers(device):
-    """Return the Magic types of the tap ring for a device's bulk."""
-    if device.polarity == "p":
+def ring_layers(polarity, thick_oxide):
+    """Return the Magic types of the tap ring for the bulk of a device kind."""
+    if polarity == "p":
         return "nsubdiff", "nsubdiffcont"
-    if device.thick_oxide:
+    if thick_oxide:
         return "mvpsubdiff", "mvpsubdiffcont"
     return "psubdiff", "psubdiffcont"
 
@@ -198,7 +198,7 @@ def draw_rows(device, width, length, rows, run_dir):
         art.paint.append(("via1", Box(x, y, x + VIA_SIZE, y + TRACK_WIDTH)))
 
     # Draw the tap ring
-    draw_ring(art, device, inner)
+    draw_ring(art, inner, device.polarity, device.thick_oxide)
 
     # Label the ports on metal
     for name, y in track_y.items():
@@ -210,17 +210,21 @@ def draw_rows(device, width, length, rows, run_dir):
     return art
 
 
-def draw_ring(art, device, inner):
-    """Paint the tap ring around an inner box, with its well, and label it as the bulk B."""
+def draw_ring(art, inner, polarity="n", thick_oxide=False):
+    """Paint the tap ring around an inner box, with its well, and label it as the bulk B.
+
+    A ring of polarity n taps the substrate, and one of polarity p taps an N-well that it
+    paints over the whole cell.
+    """
     outer = Box(inner.left - RING_WIDTH, inner.bottom - RING_WIDTH, inner.right + RING_WIDTH, inner.top + RING_WIDTH)
     sides = [Box(outer.left, outer.bottom, outer.right, inner.bottom),
              Box(outer.left, inner.top, outer.right, outer.top),
              Box(outer.left, outer.bottom, inner.left, outer.top),
              Box(inner.right, outer.bottom, outer.right, outer.top)]
-    tap, contact = ring_layers(device)
+    tap, contact = ring_layers(polarity, thick_oxide)
 
     # Put a pfet cell and its ring in one N-well
-    if device.polarity == "p":
+    if polarity == "p":
         art.paint.insert(0, ("nwell", Box(outer.left - WELL_MARGIN, outer.bottom - WELL_MARGIN,
                                           outer.right + WELL_MARGIN, outer.top + WELL_MARGIN)))
 
@@ -434,7 +438,7 @@ def draw_stacked_rows(device, rows, ports, run_dir):
         art.paint.append(("via1", Box(x, track, x + VIA_SIZE, track + TRACK_WIDTH)))
 
     # Draw the tap ring and label each port on its first track
-    draw_ring(art, device, inner)
+    draw_ring(art, inner, device.polarity, device.thick_oxide)
     for net, (x, y) in track_left.items():
         if net in ports:
             art.labels.append((net, "metal2", Box(x, y, x + TRACK_WIDTH, y + TRACK_WIDTH)))
