@@ -414,7 +414,6 @@ def test_command_fails_on_error(tmp_path):
     assert "no such GDS file" in result.stdout
 
 
-
 @pytest.mark.magic
 @pytest.mark.parametrize("name", [cell.name for cell in PARAMETER_SETS])
 def test_built_cells(built_cells, name):
