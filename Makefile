@@ -4,7 +4,7 @@ PYTHON ?= python3
 BUILD ?= build
 CONFIGS := signoff/primitives.toml
 
-.PHONY: all install build test signoff check-layout
+.PHONY: all install build test signoff check-layout images figures
 
 # Run the main job
 all: install build signoff
@@ -17,9 +17,17 @@ install:
 build:
 	$(PYTHON) -m dilconveyor.build --build $(BUILD)
 
-# Check the dummies and centroids of every built layout
+# Check the dummies, centroids and tap rings of every built layout
 check-layout:
 	$(PYTHON) -m dilconveyor.check $(BUILD)/gds
+
+# Draw the cell pictures of the user guide
+images:
+	$(PYTHON) doc/render_cells.py --build $(BUILD)
+
+# Write the sign-off figures of the user guide from the last run, named by RUN
+figures:
+	$(PYTHON) -m dilconveyor.datasheet.primitives --run-dir $(BUILD)/signoff/primitives --run "$(RUN)" --out doc/signoff_figures.rst
 
 # Run the tests
 test:

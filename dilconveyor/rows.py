@@ -1,5 +1,6 @@
 """Rows of units over a shared track bundle, inside a tap ring."""
 
+import math
 from dataclasses import dataclass, field
 
 from dilconveyor.devices import format_size
@@ -16,6 +17,16 @@ RING_SPACE = 400
 RING_WIDTH = 600
 UNIT_GAP_MIN = 340
 WELL_MARGIN = 200
+
+# Contact bands of the tap ring in nm: the least inset from the ring's edges, and Magic's cut
+# pitch, which puts 170 nm squares 170 nm apart for licon and 190 nm apart for mcon
+CUT = 170
+CONTACT_TAP_INSET = 130
+VIA_TAP_INSET = 140
+METAL_INSET = 80
+CONTACT_PITCH = 340
+MCON_PITCH = 360
+
 
 # Nets of the two halves of a pair
 HALVES = {
@@ -210,20 +221,21 @@ def draw_rows(device, width, length, rows, run_dir):
     return art
 
 
-def draw_ring(art, inner, polarity="n", thick_oxide=False):
+def draw_ring(art, inner, polarity="n", thick_oxide=False, width=RING_WIDTH, contact_rows=1):
     """Paint the tap ring around an inner box, with its well, and label it as the bulk B.
 
     A ring of polarity n taps the substrate, and one of polarity p taps an N-well that it
-    paints over the whole cell.
+    paints over the whole cell. The contacts from tap to local interconnect and from there to
+    first metal lie in bands along the ring's middle, each band as wide as its contact rows need.
     """
-    outer = Box(inner.left - RING_WIDTH, inner.bottom - RING_WIDTH, inner.right + RING_WIDTH, inner.top + RING_WIDTH)
+    outer = Box(inner.left - width, inner.bottom - width, inner.right + width, inner.top + width)
     sides = [Box(outer.left, outer.bottom, outer.right, inner.bottom),
              Box(outer.left, inner.top, outer.right, outer.top),
              Box(outer.left, outer.bottom, inner.left, outer.top),
              Box(inner.right, outer.bottom, outer.right, outer.top)]
     tap, contact = ring_layers(polarity, thick_oxide)
 
-    # Put a pfet cell and its ring in one N-well
+    # Put the cell and its ring in one N-well
     if polarity == "p":
         art.paint.insert(0, ("nwell", Box(outer.left - WELL_MARGIN, outer.bottom - WELL_MARGIN,
                                           outer.right + WELL_MARGIN, outer.top + WELL_MARGIN)))
@@ -231,12 +243,43 @@ def draw_ring(art, inner, polarity="n", thick_oxide=False):
     # Paint the tap and its contacts up to first metal
     for side in sides:
         art.paint.append((tap, side))
-    for layer, inset in ((contact, 130), ("locali", 80), ("viali", 140), ("metal1", 80)):
+    insets = {contact: band_inset(width, CONTACT_TAP_INSET, CONTACT_PITCH, contact_rows),
+              "locali": METAL_INSET,
+              "viali": band_inset(width, VIA_TAP_INSET, MCON_PITCH, contact_rows),
+              "metal1": METAL_INSET}
+    for layer, inset in insets.items():
         for side in inset_ring(outer, inner, inset):
             art.paint.append((layer, side))
     art.outline = outer
-    art.labels.append(("B", "metal1", inset_ring(outer, inner, 80)[2]))
+    art.labels.append(("B", "metal1", inset_ring(outer, inner, METAL_INSET)[2]))
     return outer
+
+
+def band_inset(width, least_inset, pitch, rows):
+    """Return the inset of a contact band from each edge of a ring, so that it holds the rows asked for.
+
+    Magic fills a contact area with square cuts at a fixed pitch, so a band holds n rows when
+    its width is at least n pitches less the space between cuts, and less than n pitches and a
+    cut. The band takes 10 nm under the upper end, or all the ring but the least inset when that
+    is less.
+    """
+    band = min(width - 2 * least_inset, band_most(pitch, rows))
+    return 5 * math.ceil((width - band) / 10)
+
+
+def band_most(pitch, rows):
+    """Return the widest contact band in nm that holds no more than a number of rows."""
+    return rows * pitch + CUT - 10
+
+
+def ring_width_least(contact_rows):
+    """Return the narrowest ring in nm whose contact bands reach their widest.
+
+    Magic shifts the cuts onto a grid of its own, so a band with little room beyond its rows can
+    lose a row. The widest band leaves most of a pitch.
+    """
+    return max(2 * inset + band_most(pitch, contact_rows)
+               for inset, pitch in ((CONTACT_TAP_INSET, CONTACT_PITCH), (VIA_TAP_INSET, MCON_PITCH)))
 
 
 def inset_ring(outer, inner, inset):

@@ -1,12 +1,12 @@
 """Ratio error bench of the mirrors."""
 
-import math
 import re
 import tomllib
 
 import pytest
 
 from conftest import ROOT
+from dilconveyor.datasheet.primitives import MIRROR_FIGURE, BenchOutputError, parse_mirror_output
 from dilconveyor.sets import PARAMETER_SETS
 
 # Bench under test, its captured output and the locked limits
@@ -16,7 +16,7 @@ GOOD_OUTPUT = CASES / "mirror_output.txt"
 LIMITS = ROOT / "signoff" / "primitives.limits.toml"
 
 # Figure that the bench prints for each output, as the specification names it
-FIGURE = "ratio_error_pct"
+FIGURE = MIRROR_FIGURE
 SPEC_FIGURE = f"mirror.{FIGURE}"
 
 # Mirror cells of the parameter sets
@@ -31,57 +31,6 @@ DRAIN_WINDOW_V = (0.1, 0.2)
 
 # Agreement asked of the run with one added unit, in % of the figure
 ADDED_UNIT_TOLERANCE_PCT = 0.01
-
-
-class BenchOutputError(ValueError):
-    """A bench output that cannot be read in full."""
-
-
-def parse_bench_output(text, outputs):
-    """Read ratio_error_pct of every output, or raise BenchOutputError."""
-    values = {}
-    announced = set()
-    current = None
-    for line in text.splitlines():
-        words = line.split()
-
-        # Start an output at its echo line
-        if words[:1] == ["mirror"]:
-            if len(words) != 3:
-                raise BenchOutputError(f"garbled mirror line: {line!r}")
-            current = (words[1], words[2])
-            if current not in outputs:
-                raise BenchOutputError(f"the bench prints {' '.join(current)}, which no mirror cell has")
-            if current in announced:
-                raise BenchOutputError(f"output {' '.join(current)} is printed twice")
-            announced.add(current)
-            continue
-
-        # Read the figure as a finite number of at least zero
-        match = re.match(r"^\s*(\w+)\s*=\s*(.*?)\s*$", line)
-        if not match or match.group(1) != FIGURE:
-            continue
-        number = match.group(2)
-        if current is None:
-            raise BenchOutputError(f"{FIGURE} comes before any mirror line")
-        label = " ".join(current)
-        if current in values:
-            raise BenchOutputError(f"{FIGURE} of {label} is printed twice")
-        try:
-            value = float(number)
-        except ValueError:
-            raise BenchOutputError(f"{FIGURE} of {label} is not a number: {number!r}") from None
-        if not math.isfinite(value):
-            raise BenchOutputError(f"{FIGURE} of {label} is not finite: {number!r}")
-        if value < 0:
-            raise BenchOutputError(f"{FIGURE} of {label} is negative, which abs() cannot give: {number!r}")
-        values[current] = value
-
-    # Check that every output has its figure
-    missing = [" ".join(output) for output in outputs if output not in values]
-    if missing:
-        raise BenchOutputError(f"no {FIGURE} for {', '.join(missing)}")
-    return values
 
 
 def read_limit():
@@ -211,7 +160,7 @@ def bench(run_bench, generated, drain_probes):
     log = run_bench(generated, "generated", [f"print v({node})" for node in sorted(nodes)])
     voltages = {node.lower(): float(value)
                 for node, value in re.findall(r"^v\((\S+)\)\s*=\s*(\S+)\s*$", log, re.M)}
-    return parse_bench_output(log, OUTPUTS), voltages
+    return parse_mirror_output(log, OUTPUTS), voltages
 
 
 @pytest.mark.ngspice
@@ -255,7 +204,7 @@ def test_added_unit(bench, generated, run_bench, tmp_path, output):
     netlists = dict(generated, **{name: added})
 
     # Run the bench on the copy
-    values = parse_bench_output(run_bench(netlists, f"added_{name}_{port}"), OUTPUTS)
+    values = parse_mirror_output(run_bench(netlists, f"added_{name}_{port}"), OUTPUTS)
     baseline, _ = bench
     print(f"  {FIGURE} {values[output]:.4f} %, before {baseline[output]:.6g} %")
 
@@ -273,7 +222,7 @@ def test_added_unit(bench, generated, run_bench, tmp_path, output):
 def test_parser_reads_good_output():
     """The parser reads every figure of a complete bench output."""
     print("checking that the parser reads a complete output")
-    values = parse_bench_output(GOOD_OUTPUT.read_text(), OUTPUTS)
+    values = parse_mirror_output(GOOD_OUTPUT.read_text(), OUTPUTS)
     assert sorted(values) == sorted(OUTPUTS)
 
 
@@ -301,7 +250,7 @@ def test_parser_refuses_defect(pattern, replacement):
     assert bad != good
     print(f"checking that the parser refuses {pattern!r} made into {replacement!r}")
     with pytest.raises(BenchOutputError) as caught:
-        parse_bench_output(bad, OUTPUTS)
+        parse_mirror_output(bad, OUTPUTS)
     print(f"  refused: {caught.value}")
 
 
@@ -312,7 +261,7 @@ def test_limit_told_apart(number, past):
     limit = read_limit()
     text = re.sub(r"^ratio_error_pct = .*$", f"ratio_error_pct = {number}", GOOD_OUTPUT.read_text(),
                   count=1, flags=re.M)
-    values = parse_bench_output(text, OUTPUTS)
+    values = parse_mirror_output(text, OUTPUTS)
     print(f"checking {number} against the limit of {limit:g} %: "
           f"{'past' if past else 'within'} expected")
     assert bool(past_limit(values, limit)) == past

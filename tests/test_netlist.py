@@ -8,6 +8,7 @@ import klayout.db as db
 import pytest
 
 from conftest import CONFIG, ROOT
+from dilconveyor.check.netlist import parse_netlist
 from dilconveyor.devices import format_size
 from dilconveyor.primitives.cascode_mirror import CascodeMirror
 from dilconveyor.primitives.centroid_pair import CentroidPair
@@ -42,36 +43,6 @@ MIRROR_DEVICES = Counter({
     (("B", "B", "B", "B"), "2", "2"): 2,
     (("B", "B", "B", "B"), "2", "1"): 2,
 })
-
-
-def parse_netlist(text):
-    """Read the subcircuit name, its ports and its devices from a generated netlist."""
-    name, ports, devices = None, None, []
-    for line in text.splitlines():
-        words = line.split()
-        if not words or words[0].startswith("*"):
-            continue
-
-        # Read the subcircuit line
-        if words[0].lower() == ".subckt":
-            name, ports = words[1], words[2:]
-            continue
-        if words[0].lower() == ".ends":
-            continue
-
-        # Pass over the wiring capacitors and substrate resistors of an extracted netlist
-        if words[0].upper()[0] in "CR":
-            continue
-
-        # Read a device as terminals, model and parameters
-        if not words[0].upper().startswith("X"):
-            raise ValueError(f"unexpected netlist line: {line}")
-        positional = [word for word in words[1:] if "=" not in word]
-        parameters = dict(word.split("=", 1) for word in words[1:] if "=" in word)
-        devices.append((tuple(positional[:-1]), positional[-1], parameters))
-    if name is None:
-        raise ValueError("the netlist has no .subckt line")
-    return name, ports, devices
 
 
 def test_hand_count():

@@ -1,18 +1,15 @@
 """Drain capacitance bench of the pairs."""
 
-import math
 import re
 
 import pytest
 
 from conftest import ROOT
+from dilconveyor.datasheet.primitives import BenchOutputError, bench_pairs, parse_pair_output
 
 # Bench under test and the hand-written cases
 BENCH = ROOT / "benches" / "pair_caps.spice"
 CASES = ROOT / "tests" / "cases"
-
-# Figures that the bench prints for each pair
-FIGURES = ("c1_ff", "c2_ff", "mismatch_pct")
 
 # Cell of the second simulation and of the planted capacitor
 PROBE_CELL = "pair_nlvt_w2_l1_u2"
@@ -22,64 +19,6 @@ PLANTED_FF = 2.0
 
 # Agreement asked of the second simulation and of the planted capacitor
 TOLERANCE = 0.10
-
-
-class BenchOutputError(ValueError):
-    """A bench output that cannot be read in full."""
-
-
-def bench_pairs(text):
-    """Map each pair name of the bench to the cell that its copy a instantiates."""
-    loop = re.search(r"^\s*foreach\s+pair\s+(.+)$", text, re.M)
-    if not loop:
-        raise BenchOutputError("the bench has no foreach loop over its pairs")
-    cells = dict(re.findall(r"^x(\w+)_a\s.*\s(\S+)\s*$", text, re.M))
-    pairs = {}
-    for pair in loop.group(1).split():
-        if pair not in cells:
-            raise BenchOutputError(f"the bench loops over {pair} but has no instance x{pair}_a")
-        pairs[pair] = cells[pair]
-    return pairs
-
-
-def parse_bench_output(text, pairs):
-    """Read c1_ff, c2_ff and mismatch_pct of every pair, or raise BenchOutputError."""
-    values = {}
-    current = None
-    for line in text.splitlines():
-        words = line.split()
-
-        # Start a pair at its echo line
-        if len(words) == 2 and words[0] == "pair":
-            current = words[1]
-            if current in values:
-                raise BenchOutputError(f"pair {current} is printed twice")
-            values[current] = {}
-            continue
-
-        # Read a figure as a finite number
-        match = re.match(r"^\s*(\w+)\s*=\s*(.*?)\s*$", line)
-        if not match or match.group(1) not in FIGURES:
-            continue
-        figure, number = match.groups()
-        if current is None:
-            raise BenchOutputError(f"{figure} comes before any pair line")
-        if figure in values[current]:
-            raise BenchOutputError(f"{figure} of pair {current} is printed twice")
-        try:
-            value = float(number)
-        except ValueError:
-            raise BenchOutputError(f"{figure} of pair {current} is not a number: {number!r}") from None
-        if not math.isfinite(value):
-            raise BenchOutputError(f"{figure} of pair {current} is not finite: {number!r}")
-        values[current][figure] = value
-
-    # Check that every pair has every figure
-    for pair in pairs:
-        missing = [figure for figure in FIGURES if figure not in values.get(pair, {})]
-        if missing:
-            raise BenchOutputError(f"pair {pair} has no {', '.join(missing)}")
-    return values
 
 
 def hand_mismatch_pct(c1, c2):
@@ -109,7 +48,7 @@ def run_bench(spice_deck, run_ngspice, tmp_path_factory, pairs):
         print(f"running pair_caps on {label} netlists", flush=True)
         deck = spice_deck(BENCH.read_text(), netlists.values())
         log = run_ngspice(deck, tmp_path_factory.mktemp(f"pair_caps_{label}"))
-        return parse_bench_output(log, pairs)
+        return parse_pair_output(log, pairs)
 
     return run
 
@@ -188,7 +127,7 @@ def test_planted_capacitor(bench, pairs, extracted, run_bench, tmp_path, port):
 def test_parser_reads_good_output(pairs):
     """The parser reads every figure of a complete bench output."""
     print("checking that the parser reads a complete output")
-    values = parse_bench_output((CASES / "pair_caps_output.txt").read_text(), pairs)
+    values = parse_pair_output((CASES / "pair_caps_output.txt").read_text(), pairs)
     assert sorted(values) == sorted(pairs)
 
 
@@ -209,5 +148,5 @@ def test_parser_refuses_defect(pairs, pattern, replacement):
     assert bad != good
     print(f"checking that the parser refuses {pattern!r} made into {replacement!r}")
     with pytest.raises(BenchOutputError) as caught:
-        parse_bench_output(bad, pairs)
+        parse_pair_output(bad, pairs)
     print(f"  refused: {caught.value}")

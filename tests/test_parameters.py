@@ -1,4 +1,4 @@
-"""Parameter checks of the pair primitives."""
+"""Parameter checks of the primitives."""
 
 import pytest
 
@@ -6,6 +6,8 @@ from dilconveyor.devices import ParameterError
 from dilconveyor.primitives.cascode_mirror import CascodeMirror
 from dilconveyor.primitives.centroid_pair import CentroidPair
 from dilconveyor.primitives.matched_pair import MatchedPair
+from dilconveyor.primitives.nwell_ring import NwellRing
+from dilconveyor.primitives.substrate_ring import SubstrateRing
 from dilconveyor.primitives.unit_array import UnitArray
 
 
@@ -33,6 +35,19 @@ def array(**changes):
     values = dict(unit="nfet_01v8_lvt", w=2, l=1, rows=2, columns=2)
     values.update(changes)
     return lambda: UnitArray(**values)
+
+
+def ring(kind=NwellRing, **changes):
+    """Return a maker of a guard ring alone that changes some values of a valid set."""
+    values = dict(inner=(10, 10), width=1, contact_rows=1)
+    values.update(changes)
+    return lambda: kind(**values)
+
+
+# Pairs that the rings enclose
+PFET_PAIR = MatchedPair("pfet_01v8_lvt", w=4, l=1, units_a=2, units_b=2)
+NFET_PAIR = MatchedPair("nfet_01v8_lvt", w=2, l=1, units_a=2, units_b=2)
+MIM_ARRAY = UnitArray("cap_mim_m3_1", w=10, l=10, rows=2, columns=2)
 
 
 # Each limit as a case just past it, a case just within it and the parameter that the error names
@@ -78,6 +93,24 @@ LIMITS = [
     ("array-unit", array(unit="nodevice"), array(unit="nfet_01v8_lvt"), "unit"),
     ("array-l-min", array(l=0.145), array(l=0.15), "l"),
     ("array-ring-flag", array(dummy_ring="yes"), array(dummy_ring=False), "dummy_ring"),
+    ("ring-width-min", ring(width=0.795), ring(width=0.8), "width"),
+    ("ring-width-min-2-rows", ring(SubstrateRing, width=1.155, contact_rows=2),
+     ring(SubstrateRing, width=1.16, contact_rows=2), "width"),
+    ("ring-width-max", ring(width=10.005), ring(width=10), "width"),
+    ("ring-width-grid", ring(width=1.001), ring(width=1.005), "width"),
+    ("ring-contact-rows-0", ring(contact_rows=0), ring(contact_rows=1), "contact_rows"),
+    ("ring-inner-min", ring(inner=(0.995, 10)), ring(inner=(1, 10)), "inner"),
+    ("ring-inner-max", ring(SubstrateRing, inner=(10, 500.005)), ring(SubstrateRing, inner=(10, 500)), "inner"),
+    ("ring-inner-grid", ring(inner=(10, 10.001)), ring(inner=(10, 10.005)), "inner"),
+    ("ring-inner-one-size", ring(inner=(10,)), ring(inner=(10, 20)), "inner"),
+    ("ring-both", ring(enclose=PFET_PAIR), ring(inner=None, enclose=PFET_PAIR), "inner"),
+    ("ring-neither", ring(inner=None), ring(), "inner"),
+    ("ring-nwell-around-nfet", ring(inner=None, enclose=NFET_PAIR), ring(inner=None, enclose=PFET_PAIR), "enclose"),
+    ("ring-substrate-around-pfet", ring(SubstrateRing, inner=None, enclose=PFET_PAIR),
+     ring(SubstrateRing, inner=None, enclose=NFET_PAIR), "enclose"),
+    ("ring-substrate-around-name", ring(SubstrateRing, inner=None, enclose="pair_nlvt_w2_l1_u2"),
+     ring(SubstrateRing, inner=None, enclose=MIM_ARRAY), "enclose"),
+    ("ring-kit", ring(kit="nokit"), ring(kit="sky130A"), "kit"),
 ]
 
 # Garbled widths
@@ -85,6 +118,9 @@ GARBLED = [
     pytest.param(matched(w=float("nan")), "w", id="w-nan"),
     pytest.param(matched(w=float("inf")), "w", id="w-inf"),
     pytest.param(matched(w=True), "w", id="w-bool"),
+    pytest.param(ring(width=float("nan")), "width", id="ring-width-nan"),
+    pytest.param(ring(inner="10x10"), "inner", id="ring-inner-text"),
+    pytest.param(ring(contact_rows=1.5), "contact_rows", id="ring-contact-rows-fraction"),
 ]
 
 

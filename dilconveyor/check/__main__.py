@@ -26,13 +26,22 @@ def gather(paths):
 def summary(report):
     """Describe a checked cell in one line."""
     rows, dummies = len(report.rows), report.dummies
-    parts = [f"{len(report.units)} units in {rows} {'row' if rows == 1 else 'rows'}",
-             f"{dummies} {'dummy' if dummies == 1 else 'dummies'}"]
+    if report.units:
+        parts = [f"{len(report.units)} units in {rows} {'row' if rows == 1 else 'rows'}",
+                 f"{dummies} {'dummy' if dummies == 1 else 'dummies'}"]
+    else:
+        parts = ["no units"]
     for pair in report.centroids:
         judged = "" if pair.judged else " (not judged)"
         parts.append(f"{pair.first} to {pair.second} {pair.distance_nm / 1000:.4f} um{judged}")
     if not report.centroids:
         parts.append("no halves to compare")
+
+    # Count the tap rings
+    closed, open_taps = report.closed_rings, report.open_taps
+    parts.append(f"{closed} closed tap {'ring' if closed == 1 else 'rings'}")
+    if open_taps:
+        parts.append(f"{open_taps} open tap {'shape' if open_taps == 1 else 'shapes'}")
     return ", ".join(parts)
 
 

@@ -1,4 +1,4 @@
-"""Layout checker: dummies and centroids read from the GDS alone.
+"""Layout checker: dummies, centroids and the tap ring read from the GDS alone.
 
 The checker reads a cell's GDS with klayout.db and flattens it. It takes nothing from the
 generator, so it finds the units, their nets and the port labels in the shapes themselves.
@@ -18,8 +18,22 @@ TOLERANCE_NM apart. A matched pair places half A beside half B by design, so the
 cells are printed but not judged. The generator places on a 5 nm grid and a
 common-centroid cell has equal centroids exactly, so the tolerance of 1 nm only absorbs the
 half-nm centroids of odd-sized shapes, while a whole half moved by one grid step is 5 nm off.
+
+Every cell has a tap ring, a rectangular frame on the tap layer 65/44 around its units, and a
+guard ring around a cell adds a second frame outside the first. The checker merges the tap shapes
+and takes each merged shape with a hole as a closed ring. Only the tap layer counts, so a gap
+that diff, li1 or met1 bridges stays open, and two tap shapes that meet only at a corner stay
+apart. The checker reports "guard ring open" when the cell has no tap shape, at the gap of each
+tap shape without a hole, and when units lie outside the hole of every closed ring.
+
+It finds a gap by closing the open tap shapes together, sizing them up and back down by one grid
+step, then by twice as much each time until a hole appears, and reports the place of what the
+closing added. A corner where two shapes meet is reported as a gap at once, since no closing
+fills it. A shape that no closing up to its own size turns into a loop is reported at its centre.
+A guard ring around free space holds no units and passes with its one closed ring.
 """
 
+from collections import Counter
 from dataclasses import dataclass, field
 from fractions import Fraction
 from pathlib import Path
@@ -59,6 +73,12 @@ COMMON_CENTROID = ("ccpair_", "array_")
 
 # Largest distance between the centroids of two halves that passes, in nm
 TOLERANCE_NM = 1
+
+# Placement grid of the generator, in nm, and the first sizing that closes a tap gap
+GRID_NM = 5
+
+# GDS layer of the tap ring
+TAP = LAYERS["tap"]
 
 # Row count from which a cell is an array whose columns need dummies too
 ARRAY_ROWS = 3
@@ -125,6 +145,8 @@ class CellReport:
     columns: list
     centroids: list
     findings: list = field(default_factory=list)
+    closed_rings: int = 0
+    open_taps: int = 0
 
     @property
     def dummies(self):
@@ -285,8 +307,6 @@ class CellNets:
                                  f"has no met3 under it")
             units.append(Unit("mim", plate.bbox(), *moments(plate), self.name_at("capm", plate),
                               (self.name_at("met3", plate),)))
-        if not units:
-            raise CheckError(f"{cell}: no units, neither a gate of poly over diffusion nor a capm shape")
         return units
 
 
@@ -309,6 +329,108 @@ def centroid(units, nm_per_unit):
             Fraction(sum(unit.moment_y6 for unit in units), 3 * area2) * nm_per_unit)
 
 
+def span(boxes, dbu):
+    """Describe the extent of boxes in um."""
+    whole = db.Box()
+    for box in boxes:
+        whole += box
+    return (f"({whole.left * dbu:.3f}, {whole.bottom * dbu:.3f}) to "
+            f"({whole.right * dbu:.3f}, {whole.top * dbu:.3f}) um")
+
+
+def center(box, dbu):
+    """Describe the centre of a box in um."""
+    return f"({(box.left + box.right) / 2 * dbu:.3f}, {(box.bottom + box.top) / 2 * dbu:.3f}) um"
+
+
+def has_hole(region):
+    """Tell whether a region, merged without corner joins, has a hole."""
+    return any(polygon.holes() for polygon in region.merged(True, 0).each())
+
+
+def find_touches(pieces, step):
+    """Return a box around each corner where open tap pieces touch only at a point.
+
+    A merge without corner joins leaves such a corner on two hulls, or twice on one hull. No
+    closing fills it, since the closing of two corners that meet at a point adds nothing.
+    """
+    corners = Counter(point for piece in pieces.each() for point in piece.each_point_hull())
+    return [db.Box(point.x - step, point.y - step, point.x + step, point.y + step)
+            for point, count in corners.items() if count > 1]
+
+
+def find_gaps(pieces, step):
+    """Close open tap pieces with a doubling sizing and return the gaps and the unclosed pieces.
+
+    Each gap is the sizing that closed it and the boxes of what the closing added there. The
+    pieces are closed together, so a ring cut twice closes as one.
+    """
+    gaps, left, size = [], pieces, step
+    while not left.is_empty():
+        limit = max(left.bbox().width(), left.bbox().height())
+        if size > limit:
+            break
+        closed = left.sized(size).sized(-size).merged(True, 0)
+        for polygon in closed.each():
+            if not polygon.holes():
+                continue
+            shape = db.Region(polygon)
+            members = left.interacting(shape)
+            added = list((shape - left).each())
+
+            # Keep the pieces that close a loop alone, else all that the closing added
+            bridges = [piece for piece in added if has_hole(members + db.Region(piece))] or added
+            gaps.append((size, [piece.bbox() for piece in bridges]))
+            left = left - members
+        size *= 2
+    return gaps, left
+
+
+def check_rings(layout, top, cell, units):
+    """Count the closed tap rings and report the gaps and the units outside them."""
+    dbu = layout.dbu
+    step = max(1, round(GRID_NM / 1000 / dbu))
+    tap = db.Region(top.begin_shapes_rec(layout.layer(*TAP))).merged(True, 0)
+    loops = [polygon for polygon in tap.each() if polygon.holes()]
+    pieces = db.Region([polygon for polygon in tap.each() if not polygon.holes()])
+    findings = []
+
+    # Report a cell without any tap shape
+    if tap.is_empty():
+        findings.append(f"guard ring open: {cell} no tap ring on {TAP[0]}/{TAP[1]}, "
+                        f"cell from {span([top.bbox()], dbu)}")
+
+    # Report the corners that touch at a point, then bridge them
+    touches = find_touches(pieces, step)
+    for touch in touches:
+        findings.append(f"guard ring open: {cell} tap gap at {center(touch, dbu)}, where two corners touch")
+    bridged = (pieces + db.Region(touches)).merged(True, 0)
+
+    # Report the gaps of the open pieces, and the pieces that no closing makes a loop
+    still_open = db.Region([polygon for polygon in bridged.each() if not polygon.holes()])
+    gaps, unclosed = find_gaps(still_open, step)
+    for size, bridges in gaps:
+        for bridge in bridges:
+            findings.append(f"guard ring open: {cell} tap gap at {center(bridge, dbu)}, "
+                            f"closed by sizing {size * dbu * 1000:.0f} nm")
+    for piece in unclosed.each():
+        limit = max(piece.bbox().width(), piece.bbox().height())
+        findings.append(f"guard ring open: {cell} tap at {center(piece.bbox(), dbu)} is no loop, "
+                        f"and no sizing up to {limit * dbu:.3f} um closes it")
+
+    # Report the units outside the hole of every closed ring
+    holes = db.Region()
+    for loop in loops:
+        for index in range(loop.holes()):
+            holes.insert(db.Polygon(list(loop.each_point_hole(index))))
+    outside = [unit for unit in units if not (db.Region(unit.box) - holes).is_empty()]
+    if outside:
+        count = f"{len(outside)} {'unit' if len(outside) == 1 else 'units'}"
+        findings.append(f"guard ring open: {cell} {count} outside every closed tap ring, "
+                        f"from {span([unit.box for unit in outside], dbu)}")
+    return len(loops), pieces.count(), findings
+
+
 def check_cell(path):
     """Check one GDS file and return its CellReport, or raise CheckError."""
     layout, top = read_layout(path)
@@ -316,6 +438,10 @@ def check_cell(path):
     nets = CellNets(layout, top)
     names = nets.read_labels(cell)
     units = nets.read_units(cell)
+    closed_rings, open_taps, ring_findings = check_rings(layout, top, cell, units)
+    if not units and not closed_rings and not open_taps:
+        raise CheckError(f"{cell}: no units, neither a gate of poly over diffusion nor a capm shape, "
+                         f"and no tap ring")
     nm_per_unit = Fraction(layout.dbu).limit_denominator(10 ** 9) * 1000
 
     # Sort the units into rows from the top and columns from the left
@@ -325,7 +451,7 @@ def check_cell(path):
     columns = [sorted(column, key=lambda unit: -(unit.box.bottom + unit.box.top)) for column in columns]
 
     # Compare the centroids of the halves
-    report = CellReport(cell, units, rows, columns, [])
+    report = CellReport(cell, units, rows, columns, [], closed_rings=closed_rings, open_taps=open_taps)
     for first, second in HALVES:
         if first not in names and second not in names:
             continue
@@ -363,4 +489,7 @@ def check_cell(path):
                 f"centroid offset: {cell} {pair.first} to {pair.second} {pair.distance_nm / 1000:.4f} um "
                 f"(x {float(pair.dx) / 1000:+.4f}, y {float(pair.dy) / 1000:+.4f} um), "
                 f"more than {TOLERANCE_NM} nm")
+
+    # Add the tap ring findings
+    report.findings += ring_findings
     return report

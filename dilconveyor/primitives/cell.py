@@ -1,5 +1,6 @@
 """Primitive cells: the parameter checks, netlist and build step that the primitives share."""
 
+from dataclasses import dataclass
 from pathlib import Path
 
 from dilconveyor import magic
@@ -33,8 +34,22 @@ def check_shared_centroid(parameter, placement, rows, kinds):
                                         f"{centroids[second][0]:g}, column {centroids[second][1]:g}")
 
 
+@dataclass
+class Drawing:
+    """What a cell hands to the cell template: the generator model, its placed units and the artwork."""
+
+    model: str
+    units: list
+    art: object
+
+
 class Cell:
     """A primitive that writes its netlist and its layout by separate code paths."""
+
+    @property
+    def bulk(self):
+        """Return the polarity and thick-oxide flag of the cell's tap ring."""
+        return self.device.polarity, self.device.thick_oxide
 
     def device_lines(self):
         """List the device lines of the netlist."""
@@ -46,9 +61,15 @@ class Cell:
                  f".subckt {self.name} {' '.join(self.ports)}", *self.device_lines(), f".ends {self.name}"]
         return "\n".join(lines) + "\n"
 
+    def artwork(self, run_dir):
+        """Place the units and draw the wiring, ring and labels; return a Drawing."""
+        raise NotImplementedError
+
     def layout_script(self, run_dir, gds_path):
         """Write the Magic Tcl that draws the cell."""
-        raise NotImplementedError
+        drawing = self.artwork(run_dir)
+        return magic.render("cell.tcl.j2", cell=self.name, model=drawing.model, units=drawing.units,
+                            paint=drawing.art.paint, labels=drawing.art.labels, gds=str(gds_path))
 
     def build(self, build_dir):
         """Write the cell's netlist and GDS under a build folder."""
@@ -86,9 +107,8 @@ class StackedCell(Cell):
                     lines.append(f"X{slot.name} {slot.drain} {slot.gate} {slot.source} B {model} {size}")
         return lines
 
-    def layout_script(self, run_dir, gds_path):
+    def artwork(self, run_dir):
         art = draw_stacked_rows(self.device, self.rows(), self.ports, run_dir)
         units = [{"name": f"{unit.name}_{unit.row}_{unit.column}", "x": unit.x, "y": unit.y,
                   "parameters": generator_parameters(unit.width, unit.length, "top")} for unit in art.units]
-        return magic.render("cell.tcl.j2", cell=self.name, model=self.device.model, units=units,
-                            paint=art.paint, labels=art.labels, gds=str(gds_path))
+        return Drawing(self.device.model, units, art)

@@ -1,8 +1,7 @@
 """Pair cells: the part that the matched and the common-centroid pair share."""
 
-from dilconveyor import magic
 from dilconveyor.devices import KIT, check_device, format_size
-from dilconveyor.primitives.cell import Cell, check_units, size_tag
+from dilconveyor.primitives.cell import Cell, Drawing, check_units, size_tag
 from dilconveyor.probe import generator_parameters
 from dilconveyor.rows import DUMMY, draw_rows
 
@@ -49,8 +48,7 @@ class Pair(Cell):
         lines += [f"XDUMMY{index} B B B B {model} {size}" for index in range(1, 2 * self.row_count() + 1)]
         return lines
 
-    def layout_script(self, run_dir, gds_path):
-        """Write the Magic Tcl that draws the cell."""
+    def artwork(self, run_dir):
         art = draw_rows(self.device, self.w, self.l, self.rows(), run_dir)
         units = []
         for unit in art.units:
@@ -59,5 +57,4 @@ class Pair(Cell):
                 "x": unit.x, "y": unit.y,
                 "parameters": generator_parameters(self.w, self.l, unit.gate_side),
             })
-        return magic.render("cell.tcl.j2", cell=self.name, model=self.device.model, units=units,
-                            paint=art.paint, labels=art.labels, gds=str(gds_path))
+        return Drawing(self.device.model, units, art)

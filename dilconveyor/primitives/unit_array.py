@@ -1,8 +1,8 @@
 """Unit-cell array with a ring of dummies."""
 
-from dilconveyor import magic, mim_grid
+from dilconveyor import mim_grid
 from dilconveyor.devices import DEVICES, KIT, ParameterError, check_device, check_kit
-from dilconveyor.primitives.cell import StackedCell, check_shared_centroid, check_units, size_tag
+from dilconveyor.primitives.cell import Drawing, StackedCell, check_shared_centroid, check_units, size_tag
 from dilconveyor.rows import Row, Slot
 
 # The capacitor unit and the ports of a transistor array
@@ -91,11 +91,14 @@ class UnitArray(StackedCell):
             return mim_grid.mim_netlist_lines(self.w, self.l, self.groups(), self.dummy_ring)
         return super().device_lines()
 
-    def layout_script(self, run_dir, gds_path):
+    @property
+    def bulk(self):
+        return ("n", False) if self.device is None else super().bulk
+
+    def artwork(self, run_dir):
         if self.device is not None:
-            return super().layout_script(run_dir, gds_path)
+            return super().artwork(run_dir)
         art = mim_grid.draw_mim_grid(self.w, self.l, self.groups(), self.dummy_ring, run_dir)
         parameters = mim_grid.mim_parameters(self.w, self.l)
         units = [{"name": unit.name, "x": unit.x, "y": unit.y, "parameters": parameters} for unit in art.units]
-        return magic.render("cell.tcl.j2", cell=self.name, model=mim_grid.MODEL, units=units,
-                            paint=art.paint, labels=art.labels, gds=str(gds_path))
+        return Drawing(mim_grid.MODEL, units, art)

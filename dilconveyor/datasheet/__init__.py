@@ -1,0 +1,1 @@
+"""Datasheet tables written from finished sign-off runs."""
