@@ -51,6 +51,17 @@ class BenchOutputError(RunError, ValueError):
     """A bench output that cannot be read in full."""
 
 
+def finite_number(text, what):
+    """Read a finite number, or raise BenchOutputError that names what it is."""
+    try:
+        value = float(text)
+    except ValueError:
+        raise BenchOutputError(f"{what} is not a number: {text!r}") from None
+    if not math.isfinite(value):
+        raise BenchOutputError(f"{what} is not finite: {text!r}")
+    return value
+
+
 def bench_pairs(text):
     """Map each pair name of the pair bench to the cell that its copy a instantiates."""
     loop = re.search(r"^\s*foreach\s+pair\s+(.+)$", text, re.M)
@@ -89,13 +100,7 @@ def parse_pair_output(text, pairs):
             raise BenchOutputError(f"{figure} comes before any pair line")
         if figure in values[current]:
             raise BenchOutputError(f"{figure} of pair {current} is printed twice")
-        try:
-            value = float(number)
-        except ValueError:
-            raise BenchOutputError(f"{figure} of pair {current} is not a number: {number!r}") from None
-        if not math.isfinite(value):
-            raise BenchOutputError(f"{figure} of pair {current} is not finite: {number!r}")
-        values[current][figure] = value
+        values[current][figure] = finite_number(number, f"{figure} of pair {current}")
 
     # Check that every pair has every figure
     for pair in pairs:
@@ -135,12 +140,7 @@ def parse_mirror_output(text, outputs):
         label = " ".join(current)
         if current in values:
             raise BenchOutputError(f"{MIRROR_FIGURE} of {label} is printed twice")
-        try:
-            value = float(number)
-        except ValueError:
-            raise BenchOutputError(f"{MIRROR_FIGURE} of {label} is not a number: {number!r}") from None
-        if not math.isfinite(value):
-            raise BenchOutputError(f"{MIRROR_FIGURE} of {label} is not finite: {number!r}")
+        value = finite_number(number, f"{MIRROR_FIGURE} of {label}")
         if value < 0:
             raise BenchOutputError(f"{MIRROR_FIGURE} of {label} is negative, which abs() cannot give: {number!r}")
         values[current] = value
