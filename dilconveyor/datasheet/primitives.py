@@ -200,6 +200,7 @@ def check_items(report, check, names):
     items = section.get("items") if isinstance(section, dict) else None
     if not isinstance(items, list):
         raise RunError(f"the {check} check has no items")
+
     # Index the items by cell, refusing doubles and strangers
     found = {}
     for item in items:
@@ -211,6 +212,7 @@ def check_items(report, check, names):
         if name not in names:
             raise RunError(f"the {check} check lists {name}, which is no cell of the parameter sets")
         found[name] = item
+
     # Check that every cell has its item
     missing = [name for name in names if name not in found]
     if missing:
