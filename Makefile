@@ -4,14 +4,14 @@ PYTHON ?= python3
 BUILD ?= build
 CONFIGS := signoff/primitives.toml
 
-.PHONY: all install build test signoff check-layout images figures
+.PHONY: all install build test signoff check-layout images figures fit sizes
 
 # Run the main job
 all: install build signoff
 
 # Install what the package imports, and pytest; the package runs in place from this folder
 install:
-	$(PYTHON) -m pip install --quiet jinja2 klayout pytest
+	$(PYTHON) -m pip install --quiet jinja2 klayout numpy scipy pytest
 
 # Draw every cell and write its netlist
 build:
@@ -28,6 +28,14 @@ images:
 # Write the sign-off figures of the user guide from the last run, named by RUN
 figures:
 	$(PYTHON) -m dilconveyor.datasheet.primitives --run-dir $(BUILD)/signoff/primitives --run "$(RUN)" --out doc/signoff_figures.rst
+
+# Fit the weak-inversion devices at every corner
+fit:
+	$(PYTHON) -m dilconveyor.sizing.fit --build $(BUILD)/fit --out dilconveyor/sizing/fit_table.csv
+
+# Size the CCII+ candidates and print the worst corner of each predicted figure
+sizes:
+	$(PYTHON) -m dilconveyor.sizing
 
 # Run the tests
 test:

@@ -14,12 +14,11 @@ The severity column uses three levels. A binding row must hold at all 15 corners
 netlist. A stretch row is printed and gates nothing. A finding that blocks a release stops that
 release until its fix is in.
 
-The current work is release 1, the primitives. Its first step draws the matched pair and the
-common-centroid pair. Step 2 adds the cascode mirror, the unit-cell array and the centroid and dummy
-checks, and step 3 adds the two guard rings and the ring check. Release 2 brings the CCII+ schematic
-and datasheet, release 3 the CCII+ layout and release 4 the compute-in-memory read-out, as the plan,
-section 9, sets out. When the test of a finding comes in a later release, the last column names
-that release.
+Release 1, the primitives, is done. Release 2, the CCII+ schematic and datasheet, is under way. Its
+step 1 fits the devices and adds the sizing code, step 2 is the sizing study, and step 3 draws the
+schematic and runs its benches. Release 3 brings the CCII+ layout and release 4 the
+compute-in-memory read-out, as the plan, section 9, sets out. When the test of a finding comes in a
+later release or step, the last column names it.
 
 Where the review groups several ids in one finding, each id has its own row. The first row of the
 group gives the fix and the test, and the other rows point back to it.
@@ -214,3 +213,140 @@ start to integrate. The switch must sink Z's copy of the slewing current while i
 Release 4 (compute-in-memory read-out) runs the duty-cycled read bench with the same input pattern
 after a short and after a long sleep and compares the two results. Its key is
 brief:cim:wakeup_charge.
+
+Third and fourth rounds
+-----------------------
+
+In the third round one reviewer read the plan's answers to the second review and worked probes at
+several corners. The reviewer found three faults, T1 to T3. The fourth round ran feasibility probes
+of a rough transistor sketch of the CCII+. The first probe found five faults, F1 to F5, and a second
+found two more, F6 and F7, and an error in the fix of F4.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 7 28 13 28 24
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - T1
+     - A cascode bias from a two-diode stack puts M12's drain 0.37 to 0.45 V up. Between Z at
+       0.35 V and X at 0.5 V the nfet branch moves 2.40 % at ss -40 C and 2.57 % at fs -40 C,
+       about 10 % at the row's 10 nA point, and the stack needs 1.26 V at ss -40 C.
+     - Binding row copy_error_vz (the project's own)
+     - One long, narrow diode for each device kind at 50 to 100 times the cascodes' current
+       density. A probe gave 0.06 to 0.11 % over Z's range and at most 1.5 % across X from 0.2 to
+       0.8 V. Each mirror output has its own cascode with the gates as a port, and the wake-up
+       budget adds about 1.1 us for the cascode gate lines at ss -40 C.
+     - The mirror cells of release 1 with a cascode gate port. The sizing study of release 2,
+       step 2, simulates the cascoded X and Z branches with their bias and the copy error at Vz of
+       0.35, 0.5 and 0.65 V. The copy_error_vz row runs at all corners in release 2, step 3
+       (schematic and benches).
+   * - T2
+     - With the Z cascodes biased from Y, M14 sits 0.15 V off target at Z = 0.35 V, and
+       I14 - I12 is -1.32 nA at tt 27 C and -1.61 nA at ss -40 C, 13 to 16 % at 10 nA. The plan's
+       sentence on the error ignored the idle term, which puts an uncascoded Z at 40 nA idle
+       1.9 nA off at 0.15 V.
+     - Binding row copy_error_vz (the project's own)
+     - The candidate is dropped and the plan's sentence corrected. The sizing code predicts the
+       copy error with the idle and the signal term both.
+     - The sizing code's copy error at Vz - Vx of 0 and plus and minus 0.15 V at each corner, with
+       its tests, in release 2, step 1 (``make sizes``). In step 3 its Rx and copy error are
+       compared with the iz_ix bench at tt 27 C, and the copy_error_vz row runs at all corners.
+   * - T3
+     - On a 1 ms ramp a working block settles about 100 us before the ramp ends, so
+       t_exit - t_end is negative, and signoff fails a figure that meets its maximum only by being
+       negative.
+     - Binding row startup_ramp (the project's own)
+     - The startup bench prints max(0, t_exit - t_end), and the end of the window when Vx never
+       settles.
+     - Three test cases of the bench's measurement (early settling prints 0, settling 10.1 us
+       after the ramp fails, no settling fails), and the startup_ramp row with ramps of 1 us and
+       1 ms at all corners. Both come with the startup bench in release 2, step 3.
+   * - F1
+     - At ss -40 C folding pfets of W = 8 um mirrored from a 4 um diode carry 100 nA instead of
+       200 nA. The fold node falls to 0.65 V, the native pair goes into triode at Vy = 0.8 V, and
+       the gain error is 89 %.
+     - Binding row gain_error
+     - Every ratio is set with repeated identical units, as the plan, section 3, states.
+     - The sizing code gives every ratio as a count of identical units, in release 2, step 1
+       (``make sizes``). In step 3 a test holds the schematic's sizes to the sizing table, and the
+       gain_error row runs at all corners.
+   * - F2
+     - With the native and nfet lvt pair the gain error is 1.65 % at Vy = 0.795 V at sf 85 C,
+       where the native pair sits in triode with 5 mV of Vds.
+     - Binding row gain_error
+     - The sizing study starts from the native and pfet lvt pair, which held 0.18 % at all 15
+       corners in the probe.
+     - The sizing code's input Gm over Vy from 0.2 to 0.8 V in release 2, step 1. The input range
+       and Gm spread of each candidate in the sizing study (step 2), and the gain_error row at all
+       corners (step 3).
+   * - F3
+     - A 0.1 mV step on Y starts a 500 kHz limit cycle at tt 27 C. A loop bench broken at the
+       X-side input gate reports 120 degrees of margin, but broken at the M11 and M15 gates the
+       loop crosses near 8 MHz with negative margin.
+     - Binding row wakeup_time, stretch row peaking
+     - The lead zero at G is the first candidate, and the loop bench opens every loop at once.
+     - The sizing code's unity-gain frequency and phase margin estimate in release 2, step 1. The
+       compensation table of the sizing study (step 2), with every loop opened at once and a
+       10 mV step at all corners. The wakeup_time and peaking rows in step 3.
+   * - F4
+     - The wake-up at ss -40 C takes over 39 us. With a 0.6 MOhm lead zero CC is 1.8 to 3.2 pF,
+       the nfet cascode gate line takes 7 us on the reference's current, and an ideal clamp on G
+       still leaves 15 to 21 us.
+     - Binding row wakeup_time
+     - A charge budget for every node that moves after the PD edge (the plan, section 4.3). The
+       start-up devices inject a strong current while the reference current is missing, and the
+       class-AB peak is 300 nA or more. The lead-zero R of 1 to 3 MOhm that was to keep CC small
+       is replaced by the correction.
+     - The sizing code's wake-up at ss -40 C as a charge budget node by node, in release 2, step 1
+       (``make sizes``). The sizing study simulates the wake-up node by node against that budget
+       (step 2, the plan, section 4.4, question 6), and the wakeup_time row runs at all corners in
+       step 3.
+   * - F4 correction
+     - A larger R does not shrink CC, since a zero at f_u / 3 needs
+       CC = 3 Gm gm / (4 pi^2 f_u^2 C_X) whatever R is. With R of 2 MOhm and CC of 0.59 pF the
+       wake-up took 11.6 to 11.8 us at tt 27 C and ff 85 C, with a copy error of 2.6 to 4.4 %.
+     - Binding row wakeup_time
+     - The lead zero returns to a bias line 0.17 to 0.2 V below G's operating point, so that CC
+       holds little charge, and a clamp keeps G from falling to ground while X is pulled down. The
+       probe then woke in 9.39 and 9.80 us at ss -40 C. With kit devices for all but the
+       reference, only the seventh probe woke within 10 us, at the five corners it ran (9.55 us
+       worst), so this row stays the one most at risk.
+     - As for F4.
+   * - F5
+     - Over 30 samples at tt 27 C the offset sigma is 4.1 mV and mean plus 3 sigma 12.9 mV, which
+       passes only with L = 8 um folding and mirror devices. Those devices cut the phase margin
+       from 46 to 59 degrees down to 21 to 33 degrees.
+     - Binding row offset
+     - The sizing code predicts the offset sigma with the fold and cascode terms, and the study
+       shows the offset and the phase margin at one set of sizes.
+     - The sizing code's offset sigma in release 2, step 1 (``make sizes``). The offset sigma at
+       the sizes of the compensation table in the sizing study (step 2), and the offset row with
+       40 samples in step 3.
+   * - F6
+     - A 0.42/20 um triode nfet returned to the bias line gives 1.83, 26 and 0.88 MOhm at
+       tt 27 C, ss -40 C and ff 85 C, and the loop is unstable at ss -40 C. Five in series
+       returned to ground add 0.35 pF of channel capacitance, and the margin falls to 17 to 29
+       degrees.
+     - Binding row wakeup_time, stretch row peaking
+     - The review chose none. A later probe found two triode nfets of 4/0.5 um, each with its gate
+       from its own replica referred to its own end, and a 25 nA sink that takes the second
+       replica's current out of G. They gave about 1.3 MOhm, 37 to 47 degrees and a wake-up
+       within 10.2 us for 50 nA, at the three corners that probe ran.
+     - The lead-zero resistor of kit devices with its value at each corner, in the compensation
+       table of the sizing study (release 2, step 2). The wakeup_time and peaking rows in step 3.
+   * - F7
+     - The wake-up fixes raise the X-branch idle current from 52 to 77 nA, and the copy error with
+       Z at 0.65 V rises to 2.29 % at tt 27 C and 2.94 % at ff 85 C. At 64 nA the copy holds but
+       the wake-up takes 10.3 us.
+     - Binding row copy_error_vz (the project's own)
+     - The review chose none and named the output resistance of the cascoded branches as the
+       lever. A later probe widened the pfet cascodes to 32/4 um and took the pfet mirror to
+       L = 3 um, for 1.36 % at tt 27 C and 1.70 % at ff 85 C, at 6 to 7 degrees of margin per
+       size change. At fs 85 C the later probes still gave 2.76 %.
+     - The copy error with Z at 0.35 and 0.65 V beside the wake-up at the same sizes, in the
+       sizing study (release 2, step 2). The copy_error_vz and wakeup_time rows at all corners in
+       step 3.

@@ -1,0 +1,1 @@
+"""CCII+ device fit and sizing."""

@@ -1,0 +1,66 @@
+"""Unit devices of the CCII+."""
+
+from dataclasses import dataclass
+
+# Transistor kinds of the block
+NLVT = "nfet_01v8_lvt"
+PLVT = "pfet_01v8_lvt"
+NATIVE = "nfet_03v3_nvt"
+
+
+@dataclass(frozen=True, order=True)
+class Unit:
+    """One unit transistor, repeated to set every ratio."""
+
+    device: str
+    width: float
+    length: float
+
+    @property
+    def squares(self):
+        return self.width / self.length
+
+    @property
+    def area(self):
+        return self.width * self.length
+
+    @property
+    def label(self):
+        return f"{self.device} {self.width:g}/{self.length:g}"
+
+
+# Current sinks and sources of the bias lines, and the folding mirror
+BIAS_N = Unit(NLVT, 2.0, 4.0)
+BIAS_P = Unit(PLVT, 4.0, 4.0)
+
+# Long narrow diodes of the reference and of the low-voltage cascode bias
+DIODE_N = Unit(NLVT, 0.42, 8.0)
+DIODE_P = Unit(PLVT, 0.42, 8.0)
+
+# Cascodes of the fold and of the X and Z branches
+CASCODE_N = Unit(NLVT, 2.0, 1.0)
+CASCODE_P = Unit(PLVT, 2.0, 1.0)
+
+# Input pairs
+PAIR_NATIVE = Unit(NATIVE, 4.0, 0.9)
+PAIR_P = Unit(PLVT, 4.0, 2.0)
+PAIR_N = Unit(NLVT, 2.0, 2.0)
+
+# Class-AB output stage, small so that its mirror poles lie well above the crossover
+DRIVER_N = Unit(NLVT, 1.0, 0.5)
+OUTPUT_N = Unit(NLVT, 1.0, 2.0)
+OUTPUT_P = Unit(PLVT, 1.0, 2.0)
+
+# Lead-zero resistor and its replicas
+ZERO_N = Unit(NLVT, 4.0, 0.5)
+
+# Power-down switches and start-up injectors
+SWITCH_N = Unit(NLVT, 1.0, 0.15)
+SWITCH_P = Unit(PLVT, 4.0, 0.35)
+INJECT_P = Unit(PLVT, 2.0, 0.35)
+
+# Every unit, which the device fit covers
+UNITS = (
+    BIAS_N, BIAS_P, DIODE_N, DIODE_P, CASCODE_N, CASCODE_P, PAIR_NATIVE, PAIR_P, PAIR_N,
+    DRIVER_N, OUTPUT_N, OUTPUT_P, ZERO_N, SWITCH_N, SWITCH_P, INJECT_P,
+)

@@ -14,6 +14,10 @@ layout through Magic's sky130 device generators and, by a separate code path, th
 compares with. The user guide doc/primitives.rst describes each primitive with its Python call,
 parameters, ports, three parameter sets, a picture of each cell and the sign-off figures.
 
+The sizing code in dilconveyor/sizing/ sizes the CCII+ from the budgets of the plan and a fit of
+the kit's devices at the 15 corners, and predicts its figures there. The design notes
+doc/ccii_design.rst give the sizes and the predicted worst corner of each row.
+
 ## Setting up
 
 You need Python 3.11, Magic, netgen, ngspice and the sky130A kit under `$PDK_ROOT`. You also need
@@ -25,14 +29,16 @@ SIGNOFF PASS is signed off.
 | `make` | installs the Python packages, builds every layout and netlist from source, runs `signoff run` on each configuration and prints signoff/pending |
 | `make test` | runs the tests |
 | `make build` | builds every layout and netlist into build/ |
+| `make fit` | sweeps every unit device in ngspice at the 15 corners of signoff/ccii.limits.toml and writes the fitted table dilconveyor/sizing/fit_table.csv |
+| `make sizes` | sizes the CCII+ candidates from the fit, writes dilconveyor/sizing/sizes.csv and doc/ccii_sizing.rst, and prints the worst corner of each predicted figure beside its bar |
 | `make check-layout` | checks the dummies, centroids and tap rings of every layout in build/gds |
 | `make signoff` | runs the sign-off and prints the open items |
 | `make images` | draws the cell pictures of the user guide from build/gds |
 | `make figures RUN="..."` | writes the sign-off figures of the user guide from the last sign-off run, which RUN names |
 
-The package runs in place from this folder. `make` installs only what it imports (jinja2 and
-klayout) and pytest. The plan's stack also names numpy and scipy, which come with the sizing code
-of release 2, since nothing imports them yet.
+The package runs in place from this folder. `make` installs only what it imports and pytest. It
+imports jinja2 and klayout to draw the cells, and numpy and scipy to fit the devices of the sizing
+code.
 
 ## Layout checker
 
