@@ -76,10 +76,11 @@ tt 27 C.
 
 The sizing code applies these rules.
 
-* Each input pair and each folding half gets the gate area that keeps its share of the offset
-  sigma, its transconductance over Gm times the sigma of its threshold difference.
+* Each input pair and the folding mirror get the gate area that keeps their share of the offset
+  sigma, their transconductance over Gm times the sigma of their threshold difference.
 * Each folding pfet carries the whole tail and a quarter of it, so that the branches still carry
-  current when the steered tail doubles the native pair's current.
+  current when the steered tail doubles the native pair's current. The folding pfets sit on a
+  bias line of their own, whose larger unit gives them more gate area at the same count.
 * The class-AB stage idles at the budget's 40 nA and pulls down with a peak of 300 nA. The ratio of
   M15 to M11 sets the idle current, whatever the corner.
 * The output mirrors, M11 and M15 are small units, so that the mirror poles lie well above the

@@ -10,7 +10,7 @@ from dilconveyor.sizing import design as sizing
 from dilconveyor.sizing import predict, report
 from dilconveyor.sizing.corners import CornerFileError
 from dilconveyor.sizing.fit import FitError, FitTable
-from dilconveyor.sizing.units import UNITS
+from dilconveyor.sizing.units import BIAS_N, BIAS_P, FOLD_P, UNITS
 
 # Corner of the hand calculations
 CORNER = "tt_27"
@@ -257,3 +257,14 @@ def test_generated_files_are_current(tmp_path):
     assert sizes_command.main(["--sizes", str(sizes), "--notes", str(notes)]) == 0
     assert sizes.read_text() == sizes_command.SIZES_TABLE.read_text(), "run make sizes"
     assert notes.read_text() == sizes_command.NOTES.read_text(), "run make sizes"
+
+
+def test_bias_line_devices_carry_their_unit_count(designs):
+    print("checking that every device on a bias line carries its count of unit currents")
+    for design in designs:
+        for device in design.devices:
+            on_line = device.unit in (BIAS_P, BIAS_N, FOLD_P) and not device.name.startswith(("MS", "MP")) \
+                and device.name not in ("M7", "M8", "MB3", "MB4", "MB12", "MB13")
+            if on_line:
+                assert device.current == pytest.approx(device.count * sizing.UNIT_CURRENT), \
+                    f"{design.name} {device.name}"

@@ -5,7 +5,7 @@ from dataclasses import dataclass
 
 from dilconveyor.sizing import ekv
 from dilconveyor.sizing.units import (
-    BIAS_N, BIAS_P, CASCODE_N, CASCODE_P, DIODE_N, DIODE_P, DRIVER_N, INJECT_P, OUTPUT_N,
+    BIAS_N, BIAS_P, CASCODE_N, CASCODE_P, DIODE_N, DIODE_P, DRIVER_N, FOLD_P, INJECT_P, OUTPUT_N,
     OUTPUT_P, PAIR_N, PAIR_NATIVE, PAIR_P, SWITCH_N, SWITCH_P, ZERO_N,
 )
 
@@ -24,10 +24,9 @@ SUPPLY = 1.0
 # Zero of the lead-zero compensation at the crossover over this ratio
 ZERO_RATIO = 3.0
 
-# Offset sigma shares of the input pairs, the folding sources and the folding mirror, in V.
-# The mirror gets the larger share because its gate area sets the pole of its diode.
+# Offset sigma shares of the input pairs and the folding mirror, in V. The mirror gets the larger
+# share because its gate area sets the pole of its diode.
 PAIR_SHARE = 2.0e-3
-FOLD_SHARE = 1.5e-3
 MIRROR_SHARE = 2.0e-3
 
 # Mismatch sigma(VT) = A / sqrt(W L m) of the plan, section 3, in V um
@@ -186,7 +185,8 @@ def fold_devices(input_stage):
     """Size the folding sources, the folding mirror and their cascodes.
 
     The folding pfets must still feed the branches when the steered tail doubles the current of
-    M1 and M4, so each carries the whole tail plus a quarter of it.
+    M1 and M4, so each carries the whole tail plus a quarter of it. They sit on a line of their own
+    with a larger unit, whose area holds their share of the offset at that current.
     """
     if input_stage == "native_plvt":
         top = TAIL_CURRENT + TAIL_CURRENT / 4
@@ -196,14 +196,12 @@ def fold_devices(input_stage):
         top = 2 * TAIL_CURRENT + TAIL_CURRENT / 4
         branch = top - TAIL_CURRENT
         bottom = branch
-    weight = 2 * top / (2 * TAIL_CURRENT)
     mirror = units_for_sigma(BIAS_N, 2 * bottom / (2 * TAIL_CURRENT), MIRROR_SHARE)
-    top_count = count_of(top)
-    if weight * math.sqrt(2) * MISMATCH[BIAS_P.device] / math.sqrt(top_count * BIAS_P.area) > FOLD_SHARE * 1.05:
-        top_count = max(top_count, units_for_sigma(BIAS_P, weight, FOLD_SHARE))
     return [
-        Device("M5", "folding source, Y side", BIAS_P, top_count, top, supply=True),
-        Device("M6", "folding source, X side", BIAS_P, top_count, top, supply=True),
+        Device("M5", "folding source, Y side", FOLD_P, count_of(top), top, supply=True),
+        Device("M6", "folding source, X side", FOLD_P, count_of(top), top, supply=True),
+        Device("MB22", "diode of the folding line", FOLD_P, 1, UNIT_CURRENT, supply=True),
+        Device("MB23", "feeds MB22", BIAS_N, 1, UNIT_CURRENT),
         Device("M7", "folding mirror diode side", BIAS_N, mirror, bottom),
         Device("M8", "folding mirror output to G", BIAS_N, mirror, bottom),
         Device("MK7", "cascode of M5", CASCODE_P, CASCODE_UNITS_P, branch),
@@ -269,6 +267,7 @@ def bias_devices():
         Device("MS6", "injects into the nfet bias line", INJECT_P, 2, 0.0),
         Device("MS7", "injects into the nfet cascode line", INJECT_P, 2, 0.0),
         Device("MS8", "injects into the pfet cascode line", SWITCH_N, 2, 0.0),
+        Device("MS9", "injects into the pfet folding line", SWITCH_N, 2, 0.0),
         Device("MP1", "switch of the bias rail", SWITCH_P, 2),
         Device("MP2", "switch of the output rail (M9, M10, M13)", SWITCH_P, 2),
         Device("MP3", "holds the M12 and M14 gate low in power-down", SWITCH_N, 1),

@@ -10,7 +10,7 @@ from dilconveyor.sizing import ekv
 from dilconveyor.sizing.design import (
     INJECTION, LOAD, PULL_RATIO, PUSH_RATIO, SUPPLY, TYPICAL, MISMATCH, SizingError,
 )
-from dilconveyor.sizing.units import BIAS_N, BIAS_P, DIODE_N
+from dilconveyor.sizing.units import BIAS_N, BIAS_P, DIODE_N, FOLD_P
 
 # Operating point of every row, in V
 REFERENCE_INPUT = 0.5
@@ -496,12 +496,14 @@ def settling(frequency, margin, band_ratio):
 
 def line_capacitances(design):
     """Gate capacitance on each bias line, in F."""
-    lines = {"pfet bias": [], "nfet bias": [], "nfet cascode": [], "pfet cascode": []}
+    lines = {"pfet bias": [], "pfet folding": [], "nfet bias": [], "nfet cascode": [], "pfet cascode": []}
     for device in design.devices:
         if device.name.startswith("MS") or device.name.startswith("MP"):
             continue
         if device.unit == BIAS_P and device.name not in ("MB12", "MB13"):
             lines["pfet bias"].append(device)
+        elif device.unit == FOLD_P:
+            lines["pfet folding"].append(device)
         elif device.unit == BIAS_N and device.name not in ("M7", "M8", "MB3", "MB4", "MB12", "MB13"):
             lines["nfet bias"].append(device)
         elif device.name.startswith("MK") and device.unit.device == "nfet_01v8_lvt":
@@ -519,7 +521,9 @@ def wakeup(design, corner):
     nfet_line, pfet_line = cascode_lines(design, corner)
     pfet_bias = gate_of(corner, design.device("MB5"), current(design, corner, "MB5"))
     nfet_bias = gate_of(corner, design.device("MB7"), current(design, corner, "MB7"))
-    levels = {"pfet bias": pfet_bias, "nfet bias": nfet_bias, "nfet cascode": nfet_line, "pfet cascode": pfet_line}
+    folding = gate_of(corner, design.device("MB22"), current(design, corner, "MB22"))
+    levels = {"pfet bias": pfet_bias, "pfet folding": folding, "nfet bias": nfet_bias, "nfet cascode": nfet_line,
+              "pfet cascode": pfet_line}
     lines = {name: capacitance * levels[name] / INJECTION for name, capacitance in line_capacitances(design).items()}
 
     # Charge G and CC on the tails' current

@@ -33,6 +33,9 @@ class Unit:
 BIAS_N = Unit(NLVT, 2.0, 4.0)
 BIAS_P = Unit(PLVT, 4.0, 4.0)
 
+# Folding sources and the diode of their own line, large for the offset
+FOLD_P = Unit(PLVT, 4.0, 8.0)
+
 # Long narrow diodes of the reference and of the low-voltage cascode bias
 DIODE_N = Unit(NLVT, 0.42, 8.0)
 DIODE_P = Unit(PLVT, 0.42, 8.0)
@@ -61,6 +64,6 @@ INJECT_P = Unit(PLVT, 2.0, 0.35)
 
 # Every unit, which the device fit covers
 UNITS = (
-    BIAS_N, BIAS_P, DIODE_N, DIODE_P, CASCODE_N, CASCODE_P, PAIR_NATIVE, PAIR_P, PAIR_N,
+    BIAS_N, BIAS_P, FOLD_P, DIODE_N, DIODE_P, CASCODE_N, CASCODE_P, PAIR_NATIVE, PAIR_P, PAIR_N,
     DRIVER_N, OUTPUT_N, OUTPUT_P, ZERO_N, SWITCH_N, SWITCH_P, INJECT_P,
 )
