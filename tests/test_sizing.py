@@ -268,3 +268,16 @@ def test_bias_line_devices_carry_their_unit_count(designs):
             if on_line:
                 assert device.current == pytest.approx(device.count * sizing.UNIT_CURRENT), \
                     f"{design.name} {device.name}"
+
+
+def test_gain_error_worst_point_in_both_orders(first, fits, monkeypatch):
+    print("checking that the worst gain error is the same whichever way the sweep runs")
+    corner = predict.at_corner(fits, "sf_85")
+    sweep = (0.6, 0.7, 0.78, 0.8)
+    monkeypatch.setattr(predict, "INPUT_SWEEP", sweep)
+    forward = predict.gain_error(first, corner)
+    monkeypatch.setattr(predict, "INPUT_SWEEP", tuple(reversed(sweep)))
+    backward = predict.gain_error(first, corner)
+    print(f"forward {forward}, backward {backward}")
+    assert forward[0] == pytest.approx(backward[0], rel=1e-9)
+    assert forward[1] == pytest.approx(backward[1])

@@ -376,7 +376,7 @@ def gain_error(design, corner):
     # Add the slope of the offset between neighbouring points, which a handover or a pair in triode gives
     worst = (0.0, None)
     for (value, loss, offset), (next_value, next_loss, next_offset) in zip(points, points[1:]):
-        error = 100 * (max(loss, next_loss) + abs(next_offset - offset) / (next_value - value))
+        error = 100 * (max(loss, next_loss) + abs((next_offset - offset) / (next_value - value)))
         if error > worst[0]:
             worst = (error, (value + next_value) / 2)
     return worst
