@@ -158,6 +158,9 @@ The tables above show these misses.
 The models leave out the following, which the study measures.
 
 * The copy error with Z at X holds only the output conductance, so it predicts no error there.
+* CC returns to the nfet bias line, which the fit puts within 0.03 V of G's operating point at
+  tt 27 C, ss -40 C and ff 85 C. The design review's correction to F4 found a line 0.17 to 0.2 V
+  below G best, so the study chooses the return line.
 * The wake-up budget starts every line from 0 V and assumes that the start-up delivers its 2 uA at
   every corner.
 * The reference current follows the specific current per square only as far as the reference
