@@ -2,8 +2,7 @@
 
 import math
 
-# Largest argument of the exponential before the asymptote takes over
-ASYMPTOTE = 60.0
+import numpy as np
 
 
 class BiasError(ValueError):
@@ -12,16 +11,15 @@ class BiasError(ValueError):
 
 def interpolation(x):
     """Return ln^2(1 + e^(x/2)), the normalised current of the EKV model."""
-    if x > ASYMPTOTE:
-        return (x / 2) ** 2
-    return math.log1p(math.exp(x / 2)) ** 2
+    return np.logaddexp(0.0, np.asarray(x) / 2) ** 2
 
 
 def inverse_interpolation(level):
     """Return x with interpolation(x) = level."""
-    if not level > 0:
+    level = np.asarray(level, dtype=float)
+    if not np.all(level > 0):
         raise BiasError(f"the inversion level must be positive, not {level!r}")
-    return 2 * math.log(math.expm1(math.sqrt(level)))
+    return 2 * np.log(np.expm1(np.sqrt(level)))
 
 
 def drain_current(fit, squares, gate, source=0.0, drain=None):

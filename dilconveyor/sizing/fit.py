@@ -15,6 +15,7 @@ from scipy.optimize import least_squares
 from dilconveyor.datasheet.primitives import BenchOutputError, finite_number
 from dilconveyor.devices import DEVICES, ParameterError, check_device, format_size, pdk_root
 from dilconveyor.magic import TEMPLATES
+from dilconveyor.sizing import ekv
 from dilconveyor.sizing.corners import CornerFileError, UnknownCorner, corner, read_corners
 from dilconveyor.sizing.units import UNITS, Unit
 
@@ -130,16 +131,12 @@ class DeviceFit:
     def current(self, gate, source=0.0, squares=None):
         """Return I_D in A at VDS = 0.5 V for a gate and source voltage from the bulk rail."""
         squares = self.squares if squares is None else squares
-        drive = (np.asarray(gate) - self.threshold - self.slope * np.asarray(source))
-        drive = drive / (2 * self.slope * self.thermal_voltage)
-        return self.specific_current * squares * np.logaddexp(0.0, drive) ** 2
+        return ekv.drain_current(self, squares, np.asarray(gate), np.asarray(source))
 
     def gate_voltage(self, current, source=0.0, squares=None):
         """Return the gate voltage from the bulk rail that carries a current, the inverse of current()."""
         squares = self.squares if squares is None else squares
-        root = np.sqrt(np.asarray(current) / (self.specific_current * squares))
-        drive = np.log(np.expm1(root))
-        return self.threshold + self.slope * np.asarray(source) + 2 * self.slope * self.thermal_voltage * drive
+        return ekv.gate_voltage(self, squares, np.asarray(current), np.asarray(source))
 
     def transconductance(self, current):
         """Return the weak-inversion g_m = I_D / (n U_T) in S."""
