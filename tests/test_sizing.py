@@ -4,6 +4,7 @@ import math
 
 import pytest
 
+from conftest import ROOT
 from dilconveyor.devices import check_device
 from dilconveyor.sizing import __main__ as sizes_command
 from dilconveyor.sizing import design as sizing
@@ -22,6 +23,12 @@ MATCHED = (("M1", "M4"), ("M2", "M3"), ("M5", "M6"), ("M7", "M8"), ("M10", "M13"
 # Tolerance of a weak-inversion hand calculation against the EKV prediction. It catches a factor
 # of 2 and a swapped term.
 HAND_TOLERANCE = 0.25
+
+# Orders of the both-order tests of the worst-pickers
+ORDERS = ("worst first", "worst last")
+
+# Limits file whose offset rows have unequal bounds, the greater first in one row and last in the other
+BOUNDS_CASE = ROOT / "tests" / "cases" / "limits_bounds.toml"
 
 
 @pytest.fixture(scope="module")
@@ -194,6 +201,9 @@ def test_corner_outside_the_configuration_fails(fits):
     ("abs", {"a": -3.0, "b": 2.0}, ("a", -3.0)),
     ("abs", {"a": 2.0, "b": -3.0}, ("b", -3.0)),
     ("max", {"a": 1.0, "b": 1.0}, ("a", 1.0)),
+    ("min", {"a": 1.0, "b": 1.0}, ("a", 1.0)),
+    ("abs", {"a": 3.0, "b": -3.0}, ("a", 3.0)),
+    ("abs", {"a": -3.0, "b": 3.0}, ("a", -3.0)),
 ])
 def test_worst_corner_in_both_orders(sense, values, expected):
     print(f"checking the worst corner of {values} in the sense {sense}")
@@ -281,3 +291,161 @@ def test_gain_error_worst_point_in_both_orders(first, fits, monkeypatch):
     print(f"forward {forward}, backward {backward}")
     assert forward[0] == pytest.approx(backward[0], rel=1e-9)
     assert forward[1] == pytest.approx(backward[1])
+
+
+def in_order(worse, better, order):
+    """Two values with the worse one first or last."""
+    return (worse, better) if order == "worst first" else (better, worse)
+
+
+@pytest.mark.parametrize("order", ORDERS)
+def test_worst_copy_error_in_both_orders(monkeypatch, order):
+    print(f"checking the worst copy error over the row's currents, {order}")
+    currents = (10e-9, -10e-9, 20e-9)
+    errors = (-0.03, 0.01, 0.02) if order == "worst first" else (0.01, 0.02, -0.03)
+    monkeypatch.setattr(predict, "COPY_CURRENTS", currents)
+    monkeypatch.setattr(predict, "copy_error",
+                        lambda design, corner, z_minus_x, value: dict(zip(currents, errors))[value])
+    assert predict.worst_copy_error(None, None, 0.15) == pytest.approx(3.0)
+
+
+@pytest.mark.parametrize("order", ORDERS)
+def test_copy_sigma_in_both_orders(monkeypatch, order):
+    print(f"checking the copy error sigma over the 10 nA points, {order}")
+    sigmas = dict(zip((10e-9, -10e-9), in_order(0.4, 0.1, order)))
+    calls = []
+
+    def x_branches(design, corner):
+        calls.append(corner)
+        return 0.2, 0.2
+
+    monkeypatch.setattr(predict, "x_branches", x_branches)
+    monkeypatch.setattr(predict, "copy_sigma_at", lambda design, corner, value, drains: sigmas[value])
+    assert predict.copy_sigma(None, None) == 0.4
+
+    # Check that the X branches are solved once for both points
+    assert len(calls) == 1
+
+
+@pytest.mark.parametrize("points, expected", [
+    ([(0.2, 0.05, 0.0), (0.3, 0.01, 0.0), (0.4, 0.01, 0.0)], (5.0, 0.25)),
+    ([(0.4, 0.01, 0.0), (0.3, 0.01, 0.0), (0.2, 0.05, 0.0)], (5.0, 0.25)),
+    ([(0.2, 0.01, 0.002), (0.3, 0.01, 0.0), (0.4, 0.01, 0.0)], (3.0, 0.25)),
+    ([(0.4, 0.01, 0.0), (0.3, 0.01, 0.0), (0.2, 0.01, 0.002)], (3.0, 0.25)),
+    ([(0.2, 0.02, 0.0), (0.3, 0.01, 0.0), (0.4, 0.02, 0.0)], (2.0, 0.25)),
+    ([(0.4, 0.02, 0.0), (0.3, 0.01, 0.0), (0.2, 0.02, 0.0)], (2.0, 0.35)),
+])
+def test_gain_error_worst_step_in_both_orders(points, expected):
+    print(f"checking the worst gain error step of {points}")
+    error, value = predict.worst_step(points)
+    assert error == pytest.approx(expected[0])
+    assert value == pytest.approx(expected[1])
+
+
+@pytest.mark.parametrize("order", ORDERS)
+def test_wakeup_waits_for_the_slowest_line(first, corner, monkeypatch, order):
+    print(f"checking that the wake-up total waits for the slowest bias line, {order}")
+    names = ("pfet bias", "pfet folding", "nfet bias", "nfet cascode", "pfet cascode")
+    slowest = names[0] if order == "worst first" else names[-1]
+
+    # Load one line a million times more than the others
+    monkeypatch.setattr(predict, "line_capacitances",
+                        lambda design: {name: 1e-9 if name == slowest else 1e-15 for name in names})
+    terms, totals, _ = predict.wakeup(first, corner)
+    expected = terms[slowest + " line"]
+    for start, total in totals.items():
+        line = total["total"] - terms["G"] - total["slew"] - total["settle"]
+        print(f"line time from {start:g} V: {line * 1e6:.3f} us, {slowest} line {expected * 1e6:.3f} us")
+        assert line == pytest.approx(expected, rel=1e-9)
+
+
+@pytest.mark.parametrize("order", ORDERS)
+def test_startup_waits_for_the_higher_diode(first, corner, monkeypatch, order):
+    print(f"checking that the start-up waits for the higher diode level, {order}")
+    levels = dict(zip(("pfet bias", "nfet bias"), in_order(0.6, 0.3, order)))
+    total = 5e-6
+    monkeypatch.setattr(predict, "wakeup", lambda design, corner: ({}, {0.0: {"total": total}}, levels))
+    thermal = corner.fit(first.device("MB5").unit).thermal_voltage
+    ramp = 1e-6
+    expected = ramp * (0.6 + 4 * thermal) / sizing.SUPPLY + total - ramp
+    assert predict.startup(first, corner, ramp) == pytest.approx(expected, rel=1e-12)
+
+
+def test_startup_after_a_slow_ramp_is_zero(first, corner, monkeypatch):
+    print("checking that a ramp slower than the wake-up leaves no start-up time")
+    monkeypatch.setattr(predict, "wakeup",
+                        lambda design, corner: ({}, {0.0: {"total": 5e-6}}, {"pfet bias": 0.6, "nfet bias": 0.3}))
+    assert predict.startup(first, corner, 1e-3) == 0.0
+
+
+def stub_figures(monkeypatch, order):
+    """Replace every figure that a corner's row reads by chosen values, the worst first or last."""
+
+    # Stub the starts, swings and ramps, and a Gm sweep whose greatest comes first or last
+    totals = dict(zip(predict.WAKE_STARTS, ({"total": value} for value in in_order(4e-6, 2e-6, order))))
+    swings = dict(zip((predict.Z_SWING, -predict.Z_SWING), in_order(1.5, 0.5, order)))
+    startups = dict(zip(predict.RAMPS, in_order(3e-6, 1e-6, order)))
+    gms = (3e-6, 2e-6, 1e-6) if order == "worst first" else (1e-6, 2e-6, 3e-6)
+    monkeypatch.setattr(predict, "wakeup", lambda design, corner: ({}, totals, {}))
+    monkeypatch.setattr(predict, "worst_copy_error", lambda design, corner, swing: swings.get(swing, 0.1))
+    monkeypatch.setattr(predict, "startup", lambda design, corner, ramp: startups[ramp])
+    monkeypatch.setattr(predict, "input_gm_sweep",
+                        lambda design, corner: [(value, {"gm": gm}) for value, gm in zip((0.2, 0.5, 0.8), gms)])
+
+    # Stub the figures without a choice
+    monkeypatch.setattr(predict, "offset_sigma", lambda design, corner: (1e-3, {}))
+    monkeypatch.setattr(predict, "systematic_offset", lambda design, corner: 1e-3)
+    monkeypatch.setattr(predict, "crossover", lambda design, corner: (1e6, 60.0))
+    monkeypatch.setattr(predict, "gain_error", lambda design, corner: (0.5, 0.5))
+    monkeypatch.setattr(predict, "quiescent_current", lambda design, corner: 1e-6)
+    monkeypatch.setattr(predict, "rx", lambda design, corner: 1e4)
+    monkeypatch.setattr(predict, "copy_sigma", lambda design, corner: 0.1)
+
+
+@pytest.mark.parametrize("order", ORDERS)
+def test_corner_row_takes_the_worst_in_both_orders(monkeypatch, order):
+    print(f"checking the worst start, swing and ramp and the extreme Gm of a corner's row, {order}")
+    stub_figures(monkeypatch, order)
+    row = report.corner_figures(None, None)
+    assert row["wakeup_us"] == pytest.approx(4.0)
+    assert row["copy_error_vz_pct"] == 1.5
+    assert row["startup_us"] == pytest.approx(3.0)
+    assert row["input_gm_least_us"] == pytest.approx(1.0)
+    assert row["input_gm_greatest_us"] == pytest.approx(3.0)
+
+
+@pytest.mark.parametrize("order", ORDERS)
+def test_gm_spread_divides_by_the_least_corner(monkeypatch, order):
+    print(f"checking that the Gm spread divides by the least Gm of all corners, {order}")
+    rows = {"a": {"input_gm_least_us": 1.0, "input_gm_greatest_us": 3.0},
+            "b": {"input_gm_least_us": 2.0, "input_gm_greatest_us": 4.0}}
+    corners = ["a", "b"] if order == "worst first" else ["b", "a"]
+    monkeypatch.setattr(predict, "at_corner", lambda fits, name: name)
+    monkeypatch.setattr(report, "corner_figures", lambda design, corner: dict(rows[corner]))
+    table = report.predictions(None, None, corners)
+    assert table["a"]["input_gm_spread"] == 3.0
+    assert table["b"]["input_gm_spread"] == 4.0
+
+
+def test_limit_takes_the_greater_bound():
+    print("checking that a row with unequal bounds takes the greater one as its bar, in both orders")
+    limits = sizes_command.read_limits(BOUNDS_CASE)
+    assert limits["offset"] == 15.0
+    assert limits["offset_corners"] == 15.0
+
+
+@pytest.mark.parametrize("values", [(float("nan"), 1.0), (1.0, float("nan")), ()],
+                         ids=["nan first", "nan last", "empty"])
+def test_pickers_refuse_nan_and_nothing(values):
+    print(f"checking that the greatest and least of {values} are refused")
+    with pytest.raises(sizing.SizingError):
+        predict.greatest(values, "figure")
+    with pytest.raises(sizing.SizingError):
+        predict.least(values, "figure")
+
+
+@pytest.mark.parametrize("values", [(1.0, 3.0, 2.0), (3.0, 2.0, 1.0), (1.0, 2.0, 3.0)])
+def test_pickers_in_any_order(values):
+    print(f"checking the greatest and least of {values}")
+    assert predict.greatest(values, "figure") == 3.0
+    assert predict.least(values, "figure") == 1.0

@@ -41,6 +41,21 @@ RAMPS = (1e-6, 1e-3)
 CROSSOVER_RANGE = (1e2, 1e9)
 
 
+def greatest(values, what):
+    """Return the greatest of some figures, refusing a NaN, which max() keeps only when it comes first."""
+    values = list(values)
+    if not values:
+        raise SizingError(f"no {what} to choose from")
+    if any(math.isnan(value) for value in values):
+        raise SizingError(f"a {what} is not a number: {values!r}")
+    return max(values)
+
+
+def least(values, what):
+    """Return the least of some figures, refusing a NaN."""
+    return -greatest((-value for value in values), what)
+
+
 @dataclass(frozen=True)
 class Corner:
     """The fitted units at one corner, with the current scale of the reference."""
@@ -292,25 +307,28 @@ def copy_error(design, corner, z_minus_x, input_current, x_voltage=REFERENCE_INP
 
 def worst_copy_error(design, corner, z_minus_x):
     """Worst abs copy error over the currents of the row, in %."""
-    return max(abs(copy_error(design, corner, z_minus_x, value)) for value in COPY_CURRENTS) * 100
+    return greatest((abs(copy_error(design, corner, z_minus_x, value)) for value in COPY_CURRENTS), "copy error") * 100
 
 
 def copy_sigma(design, corner):
-    """Copy error sigma from mismatch at the 10 nA points of the row, in %."""
-    worst = 0.0
-    for value in (10e-9, -10e-9):
-        _, push, pull = class_ab(design, corner, value)
-        nfet_drain, pfet_drain = x_branches(design, corner)
-        variance = 0.0
-        for mirror, cascode, branch, drain in (("M14", "MK6", pull, nfet_drain), ("M13", "MK4", push, pfet_drain)):
-            mirror_device, cascode_device = design.device(mirror), design.device(cascode)
-            mirror_fit = corner.fit(mirror_device.unit)
-            slope = branch and ekv.transconductance(mirror_fit, mirror_device.squares, branch) / branch
-            own = pair_sigma(mirror_device) * slope
-            cascode_term = pair_sigma(cascode_device) * ekv.output_slope(mirror_fit, drain)
-            variance += (branch * own) ** 2 + (branch * cascode_term) ** 2
-        worst = max(worst, math.sqrt(variance) / abs(value) * 100)
-    return worst
+    """Copy error sigma from mismatch at the 10 nA points of the row, the worst of both, in %."""
+    drains = x_branches(design, corner)
+    return greatest((copy_sigma_at(design, corner, value, drains) for value in (10e-9, -10e-9)), "copy error sigma")
+
+
+def copy_sigma_at(design, corner, input_current, drains):
+    """Copy error sigma from mismatch at one input current, with the X branches' drains, in %."""
+    _, push, pull = class_ab(design, corner, input_current)
+    nfet_drain, pfet_drain = drains
+    variance = 0.0
+    for mirror, cascode, branch, drain in (("M14", "MK6", pull, nfet_drain), ("M13", "MK4", push, pfet_drain)):
+        mirror_device, cascode_device = design.device(mirror), design.device(cascode)
+        mirror_fit = corner.fit(mirror_device.unit)
+        slope = branch and ekv.transconductance(mirror_fit, mirror_device.squares, branch) / branch
+        own = pair_sigma(mirror_device) * slope
+        cascode_term = pair_sigma(cascode_device) * ekv.output_slope(mirror_fit, drain)
+        variance += (branch * own) ** 2 + (branch * cascode_term) ** 2
+    return math.sqrt(variance) / abs(input_current) * 100
 
 
 def pair_sigma(device):
@@ -372,8 +390,15 @@ def gain_error(design, corner):
         loop = stage["gm"] * resistance * sum(output_gm(design, corner, driver)) / x_conductance
         offset = (gate - diode) / (stage["gm"] * resistance)
         points.append((value, 1 / (1 + loop), offset))
+    return worst_step(points)
 
-    # Add the slope of the offset between neighbouring points, which a handover or a pair in triode gives
+
+def worst_step(points):
+    """Worst gain error between neighbouring points of (Vy, loss, offset), in %, and the Vy between them.
+
+    Each step adds the slope of the offset to the larger loss, which a handover or a pair in triode
+    gives. The first step is kept on a tie.
+    """
     worst = (0.0, None)
     for (value, loss, offset), (next_value, next_loss, next_offset) in zip(points, points[1:]):
         error = 100 * (max(loss, next_loss) + abs((next_offset - offset) / (next_value - value)))
@@ -550,7 +575,7 @@ def wakeup(design, corner):
         peak = push_peak if start < REFERENCE_INPUT else pull_peak
         slew = capacitance["x"] * abs(REFERENCE_INPUT - start) / peak
         totals[start] = {"slew": slew, "settle": settle,
-                         "total": max(lines.values()) + terms["G"] + slew + settle}
+                         "total": greatest(lines.values(), "bias line time") + terms["G"] + slew + settle}
     return terms, totals, {"pfet bias": pfet_bias, "nfet bias": nfet_bias}
 
 
@@ -562,7 +587,7 @@ def startup(design, corner, ramp):
     """
     _, totals, levels = wakeup(design, corner)
     thermal = corner.fit(design.device("MB5").unit).thermal_voltage
-    least_supply = max(levels.values()) + 4 * thermal
+    least_supply = greatest(levels.values(), "diode level") + 4 * thermal
     start = ramp * least_supply / SUPPLY
     return max(0.0, start + totals[0.0]["total"] - ramp)
 

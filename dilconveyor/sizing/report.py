@@ -85,13 +85,14 @@ def corner_figures(design, corner):
         "offset_mv": offset * 1e3,
         "copy_error_pct": predict.worst_copy_error(design, corner, -offset),
         "rx_kohm": predict.rx(design, corner) / 1e3,
-        "wakeup_us": max(total["total"] for total in totals.values()) * 1e6,
-        "copy_error_vz_pct": max(predict.worst_copy_error(design, corner, swing)
-                                 for swing in (predict.Z_SWING, -predict.Z_SWING)),
-        "startup_us": max(predict.startup(design, corner, ramp) for ramp in predict.RAMPS) * 1e6,
+        "wakeup_us": predict.greatest((total["total"] for total in totals.values()), "wake-up time") * 1e6,
+        "copy_error_vz_pct": predict.greatest((predict.worst_copy_error(design, corner, swing)
+                                               for swing in (predict.Z_SWING, -predict.Z_SWING)), "copy error"),
+        "startup_us": predict.greatest((predict.startup(design, corner, ramp) for ramp in predict.RAMPS),
+                                       "start-up time") * 1e6,
         "copy_error_3sigma_pct": 3 * predict.copy_sigma(design, corner),
-        "input_gm_least_us": min(stage["gm"] for _, stage in sweep) * 1e6,
-        "input_gm_greatest_us": max(stage["gm"] for _, stage in sweep) * 1e6,
+        "input_gm_least_us": predict.least((stage["gm"] for _, stage in sweep), "input Gm") * 1e6,
+        "input_gm_greatest_us": predict.greatest((stage["gm"] for _, stage in sweep), "input Gm") * 1e6,
         "unity_gain_khz": frequency / 1e3,
         "phase_margin_deg": margin,
     }
@@ -100,7 +101,7 @@ def corner_figures(design, corner):
 def predictions(design, fits, corners):
     """Figures of one candidate at every corner, with the spread of Gm over all of them."""
     table = {name: corner_figures(design, predict.at_corner(fits, name)) for name in corners}
-    least = min(row["input_gm_least_us"] for row in table.values())
+    least = predict.least((row["input_gm_least_us"] for row in table.values()), "input Gm")
     for row in table.values():
         row["input_gm_spread"] = row["input_gm_greatest_us"] / least
     return table
