@@ -87,6 +87,19 @@ extraction faults. It reads at numerical noise on a sound cell.
 The figures of each cell from the latest recorded run, with the run named, are in the user
 guide doc/primitives.rst.
 
+## Releases
+
+The plan builds the project in five releases. Each item that is not built yet has a row in
+signoff/pending, and the table gives the release that builds it.
+
+| release | what it builds | state | rows in signoff/pending |
+|---|---|---|---|
+| 1 | the six primitives at three parameter sets each, the layout checker with its three planted faults, and the pair and mirror benches | built | the four rings alone in LVS |
+| 2 | the device fit and the sizing code, the CCII+ schematic with its bias, start-up and power-down, the benches at 15 corners and over mismatch, the project's own rows, the three planted faults, the crossings run, the 500-sample Monte Carlo run, and the CACE datasheet with its plain-ngspice runner | the fit and the sizing code built | brief:ccii:cell, brief:ccii:spec:\*, brief:ccii:own:\*, brief:ccii:fault:\*, brief:ccii:bench:startup_vdd_ramp, brief:ccii:crossings, brief:ccii:mc500, brief:ccii:cace_datasheet, brief:ccii:datasheet_runner |
+| 3 | the CCII+ layout from the primitives, the datasheet re-run on its extracted netlist, and the views: the xschem symbol, the LEF, the Verilog-A model with its test against the extracted Rx and gain error, and the generated datasheet | not started | brief:ccii:layout, brief:ccii:datasheet_extracted, brief:ccii:view:\* |
+| 4 | the compute-in-memory read-out: the cells with their latches, the 8-cell column, the pattern sweep at the corner words, the monotonicity check, the duty-cycled read and the copy across Z's range | not started | brief:cim:\* |
+| 5 | the next phase: the column and cell-array layout, the 16-row column and the two-supply variant at 1.2 V | not started | brief:next:\* |
+
 ## Open items
 
 signoff/pending lists, a row each with its reason, every row, cell and fault of the specification
