@@ -4,7 +4,7 @@ Layout primitives
 The primitives are the parts from which the CCII+ layout of release 3 is built. There are six of
 them: the matched pair, the common-centroid pair, the cascode mirror, the unit-cell array, the
 N-well guard ring and the substrate guard ring. This guide shows you how each one is drawn, how you
-call it from Python, which parameters it takes and what its three parameter sets gave in sign-off.
+call it from Python, which parameters it takes and what its parameter sets gave in sign-off.
 
 Design
 ------
@@ -54,9 +54,9 @@ The parameters are checked before anything is written. A refused parameter raise
 sky130A. Transistor sizes must lie on the 5 nm grid and inside one of the device's model bins,
 which are read from the kit. The devices are nfet_01v8_lvt, pfet_01v8_lvt and nfet_03v3_nvt.
 
-``make build`` writes all the parameter sets of ``dilconveyor/sets.py``, and ``make
-check-layout`` runs the layout checker on them. The README describes both commands and the
-checker.
+``make build`` writes all the parameter sets of ``dilconveyor/sets.py``, three of each primitive
+and two more of each guard ring alone, and ``make check-layout`` runs the layout checker on them.
+The README describes both commands and the checker.
 
 Matched pair
 ------------
@@ -390,10 +390,13 @@ thick-oxide cell the substrate ring is a thick-oxide tap too.
    from dilconveyor.primitives.matched_pair import MatchedPair
    from dilconveyor.primitives.nwell_ring import NwellRing
    from dilconveyor.primitives.substrate_ring import SubstrateRing
+   from dilconveyor.primitives.unit_array import UnitArray
 
    well = NwellRing(inner=(20, 10), width=1.5, contact_rows=2)
    guarded = SubstrateRing(enclose=MatchedPair("nfet_01v8_lvt", w=2, l=1, units_a=2, units_b=2),
                            width=1, contact_rows=1)
+   array = NwellRing(enclose=UnitArray("pfet_01v8_lvt", w=2, l=1, rows=2, columns=2),
+                     width=2, contact_rows=3)
 
 .. list-table::
    :header-rows: 1
@@ -418,6 +421,12 @@ Magic fills a contact area with square cuts at a fixed pitch and shifts them ont
 own. The ring therefore sizes each contact band to hold exactly the rows you ask for, and the least
 width leaves each band room for that shift.
 
+Each kind of ring has five parameter sets. Two are rings alone. The other three enclose a pair, a
+cascode mirror and a unit-cell array, each at its own width and count of contact rows, and
+sign-off matches each of them against its generated netlist. The pair and the mirror are sets of
+their own primitives. The N-well ring's array is a 2 x 2 pfet_01v8_lvt array of 2 / 1 um units in
+a dummy ring, which is no set of its own.
+
 .. list-table::
    :header-rows: 1
 
@@ -441,6 +450,16 @@ width leaves each band room for that shift.
      - pair_plvt_w4_l1_u2
      - 1
      - 1
+   * - nwell_ring_w1p5_c2_around_mirror_plvt_w2_l2_r2r4_cascode_w2_l1
+     - N-well
+     - mirror_plvt_w2_l2_r2r4_cascode_w2_l1
+     - 1.5
+     - 2
+   * - nwell_ring_w2_c3_around_array_plvt_w2_l1_2x2
+     - N-well
+     - array_plvt_w2_l1_2x2
+     - 2
+     - 3
    * - sub_ring_10x10_w1_c1
      - Substrate
      - 10 x 10 um free
@@ -456,6 +475,16 @@ width leaves each band room for that shift.
      - pair_nlvt_w2_l1_u2
      - 1
      - 1
+   * - sub_ring_w1p5_c2_around_mirror_nlvt_w2_l2_r1_cascode_w2_l1
+     - Substrate
+     - mirror_nlvt_w2_l2_r1_cascode_w2_l1
+     - 1.5
+     - 2
+   * - sub_ring_w2_c3_around_array_mim_w10_2x2
+     - Substrate
+     - array_mim_w10_2x2
+     - 2
+     - 3
 
 .. image:: images/nwell_ring_10x10_w1_c1.png
    :alt: nwell_ring_10x10_w1_c1
@@ -466,6 +495,12 @@ width leaves each band room for that shift.
 .. image:: images/nwell_ring_w1_c1_around_pair_plvt_w4_l1_u2.png
    :alt: nwell_ring_w1_c1_around_pair_plvt_w4_l1_u2
 
+.. image:: images/nwell_ring_w1p5_c2_around_mirror_plvt_w2_l2_r2r4_cascode_w2_l1.png
+   :alt: nwell_ring_w1p5_c2_around_mirror_plvt_w2_l2_r2r4_cascode_w2_l1
+
+.. image:: images/nwell_ring_w2_c3_around_array_plvt_w2_l1_2x2.png
+   :alt: nwell_ring_w2_c3_around_array_plvt_w2_l1_2x2
+
 .. image:: images/sub_ring_10x10_w1_c1.png
    :alt: sub_ring_10x10_w1_c1
 
@@ -474,6 +509,12 @@ width leaves each band room for that shift.
 
 .. image:: images/sub_ring_w1_c1_around_pair_nlvt_w2_l1_u2.png
    :alt: sub_ring_w1_c1_around_pair_nlvt_w2_l1_u2
+
+.. image:: images/sub_ring_w1p5_c2_around_mirror_nlvt_w2_l2_r1_cascode_w2_l1.png
+   :alt: sub_ring_w1p5_c2_around_mirror_nlvt_w2_l2_r1_cascode_w2_l1
+
+.. image:: images/sub_ring_w2_c3_around_array_mim_w10_2x2.png
+   :alt: sub_ring_w2_c3_around_array_mim_w10_2x2
 
 Signoff cannot match a ring alone in LVS, because it refuses a schematic that holds no device.
 Those four rows stay open in ``signoff/pending`` with a reason that begins with tool. In their

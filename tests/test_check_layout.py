@@ -337,6 +337,52 @@ def test_matched_pair_not_judged(tmp_path):
     assert report.findings == []
 
 
+# Cells in two tap rings, named as guard rings around a cell, and whether their halves are judged
+RINGED_NAMES = [
+    pytest.param("sub_ring_w1_c1_around_ccpair_x", True, id="around-ccpair"),
+    pytest.param("nwell_ring_w2_c3_around_array_x", True, id="around-array"),
+    pytest.param("sub_ring_w1_c1_around_pair_x", False, id="around-pair"),
+    pytest.param("sub_ring_w1_c1_around_mirror_x", False, id="around-mirror"),
+    pytest.param("ring_array_x", False, id="no-around"),
+]
+
+
+@pytest.mark.parametrize("name, judged", RINGED_NAMES)
+def test_ringed_centroid_within(tmp_path, name, judged):
+    """A ringed cell with half G1 off by exactly the tolerance passes, judged as its enclosed cell's name says."""
+    shift = 2 * TOLERANCE_NM
+    report = run_check(draw_pair(tmp_path / f"{name}.gds", ["DABBAD"], shifts={(0, 1): (shift, 0)}, rings=2))
+    pair = report.centroids[0]
+    assert (pair.distance_nm, pair.judged, report.closed_rings) == (TOLERANCE_NM, judged, 2)
+    assert report.findings == []
+
+
+@pytest.mark.parametrize("name, judged", RINGED_NAMES)
+def test_ringed_centroid_just_past(tmp_path, name, judged):
+    """A ringed cell with half G1 just past the tolerance is reported only around a common-centroid cell."""
+    shift = 2 * TOLERANCE_NM
+    report = run_check(draw_pair(tmp_path / f"{name}.gds", ["DABBAD"], shifts={(0, 1): (shift, TOLERANCE_NM)},
+                                 rings=2))
+    pair = report.centroids[0]
+    assert pair.judged == judged
+    if judged:
+        assert report.findings == [
+            f"centroid offset: {name} G1 to G2 {pair.distance_nm / 1000:.4f} um "
+            f"(x {-TOLERANCE_NM / 1000:+.4f}, y {-TOLERANCE_NM / 2000:+.4f} um), more than {TOLERANCE_NM} nm"]
+    else:
+        assert report.findings == []
+
+
+def test_ringed_mim_centroid_past(tmp_path):
+    """A MIM array in a guard ring with its C1 and C2 units out of balance is reported."""
+    report = run_check(draw_mim(tmp_path / "sub_ring_w2_c3_around_array_mim_x.gds", ["D1122D"], rings=2))
+    pair = report.centroids[0]
+    assert (pair.first, pair.second, pair.judged, report.closed_rings) == ("C1", "C2", True, 2)
+    assert report.findings == [
+        f"centroid offset: sub_ring_w2_c3_around_array_mim_x C1 to C2 {pair.distance_nm / 1000:.4f} um "
+        f"(x {MIM_PITCH * 2 / 1000:+.4f}, y +0.0000 um), more than {TOLERANCE_NM} nm"]
+
+
 def test_dummy_missing_left(tmp_path):
     """A row that begins with an active unit is reported at its left end."""
     report = run_check(draw_pair(tmp_path / "left.gds", ["ABBAD"]))

@@ -1,4 +1,4 @@
-"""Guard rings: netlists, the stand-in match of the rings alone, and the drawn ring."""
+"""Guard rings: sets, netlists, the stand-in match of the rings alone, and the drawn ring."""
 
 import klayout.db as db
 import pytest
@@ -13,6 +13,9 @@ from dilconveyor.sets import PARAMETER_SETS
 RINGS = [cell for cell in PARAMETER_SETS if isinstance(cell, GuardRing)]
 ALONE = [cell for cell in RINGS if cell.enclose is None]
 AROUND = [cell for cell in RINGS if cell.enclose is not None]
+
+# Kinds of cell that the three sets of each ring enclose, by class name
+ENCLOSED_KINDS = ["CascodeMirror", "MatchedPair", "UnitArray"]
 
 # GDS layers of the tap and its contacts
 TAP = (65, 44)
@@ -43,10 +46,18 @@ def with_device(text):
 
 
 def test_sets_cover_both_rings():
-    """Each ring has a set alone and a set around a pair."""
-    kinds = {(cell.prefix, cell.enclose is None) for cell in RINGS}
+    """Each ring has two sets alone and three around a pair, a mirror and an array, unlike in width and rows."""
     print(f"checking {len(RINGS)} ring sets: {', '.join(cell.name for cell in RINGS)}")
-    assert kinds == {("nwell_ring", True), ("nwell_ring", False), ("sub_ring", True), ("sub_ring", False)}
+    assert {cell.prefix for cell in RINGS} == {"nwell_ring", "sub_ring"}
+    for prefix in ("nwell_ring", "sub_ring"):
+        alone = [cell for cell in ALONE if cell.prefix == prefix]
+        around = [cell for cell in AROUND if cell.prefix == prefix]
+        print(f"  {prefix}: {len(alone)} alone, around {', '.join(cell.enclose.name for cell in around)}")
+        assert len(alone) == 2
+        assert len(around) == 3
+        assert len({cell.width for cell in around}) == 3
+        assert len({cell.contact_rows for cell in around}) == 3
+        assert sorted(type(cell.enclose).__name__ for cell in around) == ENCLOSED_KINDS
 
 
 @pytest.mark.parametrize("cell", ALONE, ids=lambda cell: cell.name)
@@ -59,13 +70,34 @@ def test_alone_netlist(cell):
 
 @pytest.mark.parametrize("cell", AROUND, ids=lambda cell: cell.name)
 def test_around_netlist(cell):
-    """A ring around a pair has the pair's ports and devices."""
+    """A ring around a cell has the cell's ports and devices, and B as its one bulk net."""
     print(f"checking that {cell.name} holds the devices of {cell.enclose.name}")
     name, ports, devices = parse_netlist(cell.netlist())
     _, enclosed_ports, enclosed_devices = parse_netlist(cell.enclose.netlist())
     assert name == cell.name
     assert ports == enclosed_ports
     assert devices == enclosed_devices
+    assert bulk_nets(cell.netlist()) == ["B"]
+
+
+def bulk_nets(text):
+    """List the nets that a netlist gives the MOS bodies, and B when a port or a device has it."""
+    _, ports, devices = parse_netlist(text)
+    nets = {terminals[3] for terminals, model, _ in devices if "fet" in model}
+    if "B" in ports or any("B" in terminals for terminals, _, _ in devices):
+        nets.add("B")
+    print(f"  {len(devices)} devices, bulk on {', '.join(sorted(nets)) or 'no net'}")
+    return sorted(nets)
+
+
+def test_bulk_nets_second_body():
+    """A ring netlist with one body moved to the source has two bulk nets."""
+    cell = next(cell for cell in AROUND if cell.enclose.prefix == "pair")
+    text = cell.netlist()
+    body = next(line for line in text.splitlines() if line.startswith("X") and " S B " in line)
+    moved = text.replace(body, body.replace(" S B ", " S S "))
+    print(f"checking {cell.name} with its line {body.split()[0]} moved to the source")
+    assert bulk_nets(moved) == ["B", "S"]
 
 
 # Netlist pairs and what the stand-in match must say of them

@@ -14,9 +14,10 @@ The checker reports "dummy missing" when the leftmost or rightmost unit of a row
 and in a cell of three or more rows also when the top or bottom unit of a column is not one. In a
 common-centroid cell, whose name begins with ccpair_ or array_, it reports "centroid offset" when
 the area-weighted centroids of the units on G1 and on G2, or on C1 and on C2, lie more than
-TOLERANCE_NM apart. A matched pair places half A beside half B by design, so the centroids of other
-cells are printed but not judged. The generator places on a 5 nm grid and a
-common-centroid cell has equal centroids exactly, so the tolerance of 1 nm only absorbs the
+TOLERANCE_NM apart. A guard ring around a cell carries the cell's name after _around_, so the
+checker judges a ring around such a cell too. A matched pair places half A beside half B by design,
+so the centroids of other cells are printed but not judged. The generator places on a 5 nm grid and
+a common-centroid cell has equal centroids exactly, so the tolerance of 1 nm only absorbs the
 half-nm centroids of odd-sized shapes, while a whole half moved by one grid step is 5 nm off.
 
 Every cell has a tap ring, a rectangular frame on the tap layer 65/44 around its units, and a
@@ -70,6 +71,9 @@ HALVES = [("G1", "G2"), ("C1", "C2")]
 
 # Name prefixes of the common-centroid cells, whose halves must share a centroid
 COMMON_CENTROID = ("ccpair_", "array_")
+
+# Word of a guard ring's name before the name of the cell it encloses
+ENCLOSES = "_around_"
 
 # Largest distance between the centroids of two halves that passes, in nm
 TOLERANCE_NM = 1
@@ -310,6 +314,12 @@ class CellNets:
         return units
 
 
+def common_centroid(cell):
+    """Tell whether a cell, or the cell that its guard ring encloses, is a common-centroid cell."""
+    enclosed = cell.rpartition(ENCLOSES)[2]
+    return cell.startswith(COMMON_CENTROID) or enclosed.startswith(COMMON_CENTROID)
+
+
 def group(units, low, high):
     """Group units whose extents overlap, in rising order."""
     groups, reach = [], None
@@ -464,7 +474,7 @@ def check_cell(path):
             if not members:
                 raise CheckError(f"{cell}: no unit has {name} as its control net")
             halves.append(centroid(members, nm_per_unit))
-        report.centroids.append(Centroids(first, second, *halves, cell.startswith(COMMON_CENTROID)))
+        report.centroids.append(Centroids(first, second, *halves, common_centroid(cell)))
 
     # Report the row and column ends without a dummy
     def place(unit):

@@ -51,7 +51,7 @@ Units whose heights overlap form a row.
 | message | when |
 |---|---|
 | dummy missing | an end of a row has no dummy, or, in a cell of three rows or more, an end of a column |
-| centroid offset | in a common-centroid cell (named ccpair_ or array_), the area-weighted centroids of the units on G1 and G2, or on C1 and C2, lie more than 1 nm apart |
+| centroid offset | in a common-centroid cell (named ccpair_ or array_, or a guard ring around one, named ..._around_ccpair_ or ..._around_array_), the area-weighted centroids of the units on G1 and G2, or on C1 and C2, lie more than 1 nm apart |
 | guard ring open | the cell has no tap shape, a tap shape is not a closed loop, or units lie outside every closed tap loop |
 
 The ring check reads only the tap layer, so a cut in the tap that local interconnect or metal
@@ -63,7 +63,7 @@ non-zero on any finding or error.
 
 ## Sign-off
 
-signoff/primitives.toml lists all 18 cells of release 1 and includes the specification's locked
+signoff/primitives.toml lists all 22 cells of release 1 and includes the specification's locked
 limits in signoff/primitives.limits.toml. Two benches hold the rows of the specification, and three
 planted faults hold the layout checker.
 
