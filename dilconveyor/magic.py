@@ -3,17 +3,11 @@
 import subprocess
 from pathlib import Path
 
-import jinja2
-
 from dilconveyor.devices import pdk_root
+from dilconveyor.rendering import environment
 
-TEMPLATES = jinja2.Environment(
-    loader=jinja2.PackageLoader("dilconveyor", "templates"),
-    undefined=jinja2.StrictUndefined,
-    keep_trailing_newline=True,
-    trim_blocks=True,
-    lstrip_blocks=True,
-)
+# Templates of the Tcl scripts
+TEMPLATES = environment()
 
 
 def microns(nanometres):

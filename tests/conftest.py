@@ -15,6 +15,7 @@ ROOT = Path(__file__).resolve().parent.parent
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
+from dilconveyor import ngspice  # noqa: E402
 from dilconveyor.sets import PARAMETER_SETS  # noqa: E402
 
 # Tools that a marked test needs
@@ -29,13 +30,6 @@ CONFIG = "signoff/primitives.toml"
 
 # Supply of the benches in V
 SUPPLY_V = 1.8
-
-# Settings of every ngspice run. One thread keeps the runs repeatable.
-SPICEINIT = """set num_threads=1
-set ngbehavior=hsa
-set ng_nomodcheck
-set numdgt=10
-"""
 
 # Longest time that one tool run may take, in s
 TIMEOUT_S = 300
@@ -141,18 +135,11 @@ def run_ngspice():
     need("ngspice")
 
     def run(deck, run_dir):
-        """Write the deck and its settings, run ngspice and fail on any error line."""
-        run_dir = Path(run_dir)
-        run_dir.mkdir(parents=True, exist_ok=True)
-        (run_dir / ".spiceinit").write_text(SPICEINIT)
-        (run_dir / "deck.spice").write_text(deck)
-        log = run_tool(["ngspice", "-b", "deck.spice"], run_dir, "ngspice")
-        (run_dir / "ngspice.log").write_text(log)
-
-        # Refuse a run that printed an error
-        errors = [line for line in log.splitlines() if line.strip().lower().startswith("error")]
-        if errors:
-            pytest.fail(f"ngspice: {errors[0]} (log in {run_dir / 'ngspice.log'})")
-        return log
+        """Run the deck in its run folder and fail the test on any failure of the run."""
+        print(f"ngspice: running {run_dir}", flush=True)
+        try:
+            return ngspice.run(deck, run_dir)
+        except ngspice.NgspiceError as error:
+            pytest.fail(f"ngspice: {error}")
 
     return run

@@ -8,6 +8,7 @@ import pytest
 from scipy.optimize import brentq
 
 from conftest import ROOT, need
+from dilconveyor.ngspice import RunFailed
 from dilconveyor.sizing.corners import Corner, CornerFileError, UnknownCorner, corner, read_corners
 from dilconveyor.sizing.fit import (DEFAULT_TABLE, DRAIN_SWEEP, FIT_DRAIN_V, GATE_SWEEP, MIN_POINTS,
                                     RMS_LIMIT_PCT, DeviceFit, FitError, FitTable, Sweep, fit_sweep, label,
@@ -152,12 +153,13 @@ def test_committed_table_matches_fresh_fit(typical):
 
 @pytest.mark.ngspice
 def test_failed_run_names_folder(tmp_path):
-    """A run that ngspice refuses fails with FitError naming the run folder."""
+    """A run that ngspice refuses fails with FitError naming the run folder, caused by the runner's RunFailed."""
     wrong = Corner(TYPICAL, "nokit", 27.0, 1.0)
     print(f"running a sweep at the made-up process nokit in {tmp_path}")
     with pytest.raises(FitError, match=re.escape(str(tmp_path))) as caught:
         run_sweep(UNITS[:1], wrong, tmp_path)
     print(f"  refused: {caught.value}")
+    assert isinstance(caught.value.__cause__, RunFailed)
 
 
 # ---- corners ----

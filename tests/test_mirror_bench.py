@@ -7,6 +7,7 @@ import pytest
 
 from conftest import ROOT
 from dilconveyor.datasheet.primitives import MIRROR_FIGURE, BenchOutputError, parse_mirror_output
+from dilconveyor.ngspice import read_figures
 from dilconveyor.sets import PARAMETER_SETS
 
 # Bench under test, its captured output and the locked limits
@@ -157,9 +158,10 @@ def drain_probes(generated):
 def bench(run_bench, generated, drain_probes):
     """Run the bench once on the generated netlists, probing the inner drains."""
     nodes = {node for rail, drains in drain_probes.values() for node in drains + [rail] if node != "0"}
-    log = run_bench(generated, "generated", [f"print v({node})" for node in sorted(nodes)])
-    voltages = {node.lower(): float(value)
-                for node, value in re.findall(r"^v\((\S+)\)\s*=\s*(\S+)\s*$", log, re.M)}
+    probes = {f"v({node})": node for node in sorted(nodes)}
+    log = run_bench(generated, "generated", [f"print {probe}" for probe in probes])
+    figures = read_figures(log, probes)
+    voltages = {node: figures[probe] for probe, node in probes.items()}
     return parse_mirror_output(log, OUTPUTS), voltages
 
 

@@ -6,6 +6,7 @@ import pytest
 
 from conftest import ROOT
 from dilconveyor.datasheet.primitives import BenchOutputError, bench_pairs, parse_pair_output
+from dilconveyor.ngspice import read_figures
 
 # Bench under test and the hand-written cases
 BENCH = ROOT / "benches" / "pair_caps.spice"
@@ -85,9 +86,7 @@ def test_drain_charge(bench, pairs, extracted, spice_deck, run_ngspice, tmp_path
 
     # Run the transient and read its capacitance
     log = run_ngspice(spice_deck(text, [extracted[PROBE_CELL]]), tmp_path)
-    match = re.search(r"^c_ff\s*=\s*(\S+)\s*$", log, re.M)
-    assert match, "the transient printed no c_ff"
-    charge_ff = float(match.group(1))
+    charge_ff = read_figures(log, ["c_ff"])["c_ff"]
 
     # Compare with the bench
     bench_ff = bench[pair]["c1_ff"]

@@ -10,6 +10,7 @@ import tempfile
 import tomllib
 from pathlib import Path
 
+from dilconveyor.ngspice import FigureError, read_figure
 from dilconveyor.primitives.cascode_mirror import CascodeMirror
 from dilconveyor.primitives.pair import Pair
 from dilconveyor.sets import PARAMETER_SETS
@@ -51,15 +52,12 @@ class BenchOutputError(RunError, ValueError):
     """A bench output that cannot be read in full."""
 
 
-def finite_number(text, what):
-    """Read a finite number, or raise BenchOutputError that names what it is."""
+def bench_figure(line, names, owner):
+    """Read one line of a bench output as (name, value) or None, or raise BenchOutputError."""
     try:
-        value = float(text)
-    except ValueError:
-        raise BenchOutputError(f"{what} is not a number: {text!r}") from None
-    if not math.isfinite(value):
-        raise BenchOutputError(f"{what} is not finite: {text!r}")
-    return value
+        return read_figure(line, names, owner)
+    except FigureError as error:
+        raise BenchOutputError(str(error)) from None
 
 
 def bench_pairs(text):
@@ -92,15 +90,15 @@ def parse_pair_output(text, pairs):
             continue
 
         # Read a figure as a finite number
-        match = re.match(r"^\s*(\w+)\s*=\s*(.*?)\s*$", line)
-        if not match or match.group(1) not in PAIR_FIGURES:
+        found = bench_figure(line, PAIR_FIGURES, f"pair {current}" if current else None)
+        if found is None:
             continue
-        figure, number = match.groups()
+        figure, value = found
         if current is None:
             raise BenchOutputError(f"{figure} comes before any pair line")
         if figure in values[current]:
             raise BenchOutputError(f"{figure} of pair {current} is printed twice")
-        values[current][figure] = finite_number(number, f"{figure} of pair {current}")
+        values[current][figure] = value
 
     # Check that every pair has every figure
     for pair in pairs:
@@ -131,18 +129,17 @@ def parse_mirror_output(text, outputs):
             continue
 
         # Read the figure as a finite number of at least zero
-        match = re.match(r"^\s*(\w+)\s*=\s*(.*?)\s*$", line)
-        if not match or match.group(1) != MIRROR_FIGURE:
+        label = " ".join(current) if current else None
+        found = bench_figure(line, (MIRROR_FIGURE,), label)
+        if found is None:
             continue
-        number = match.group(2)
+        _, value = found
         if current is None:
             raise BenchOutputError(f"{MIRROR_FIGURE} comes before any mirror line")
-        label = " ".join(current)
         if current in values:
             raise BenchOutputError(f"{MIRROR_FIGURE} of {label} is printed twice")
-        value = finite_number(number, f"{MIRROR_FIGURE} of {label}")
         if value < 0:
-            raise BenchOutputError(f"{MIRROR_FIGURE} of {label} is negative, which abs() cannot give: {number!r}")
+            raise BenchOutputError(f"{MIRROR_FIGURE} of {label} is negative, which abs() cannot give: {value!r}")
         values[current] = value
 
     # Check that every output has its figure

@@ -4,7 +4,6 @@ import argparse
 import math
 import multiprocessing
 import os
-import subprocess
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -12,9 +11,9 @@ from pathlib import Path
 import numpy as np
 from scipy.optimize import least_squares
 
-from dilconveyor.datasheet.primitives import BenchOutputError, finite_number
+from dilconveyor import ngspice
 from dilconveyor.devices import DEVICES, ParameterError, check_device, format_size, pdk_root
-from dilconveyor.magic import TEMPLATES
+from dilconveyor.ngspice import FigureError, finite_number
 from dilconveyor.sizing import ekv
 from dilconveyor.sizing.corners import CornerFileError, UnknownCorner, corner, read_corners
 from dilconveyor.sizing.units import UNITS, Unit
@@ -65,17 +64,8 @@ START_SPECIFIC_CURRENT_A = 300e-9
 # Distance below which two sweep voltages are one, in V
 GRID_TOLERANCE_V = 1e-6
 
-# Settings of every ngspice run. One thread keeps the runs repeatable.
-SPICEINIT = """set num_threads=1
-set ngbehavior=hsa
-set ng_nomodcheck
-set numdgt=10
-"""
-
-# Files of a run folder
-DECK = "deck.spice"
+# Output file of a sweep in its run folder
 SWEEP = "sweep.txt"
-LOG = "ngspice.log"
 
 
 class FitError(RuntimeError):
@@ -199,7 +189,7 @@ def parse_sweep(text):
         values = [finite_number(word, "a sweep limit") for word in words[3:6] + words[7:10]]
         gates = grid(*values[:3])
         drains = grid(*values[3:])
-    except (BenchOutputError, FitError) as error:
+    except (FigureError, FitError) as error:
         raise FitError(f"line {number + 1}: {error}") from None
 
     # Read the column names
@@ -226,7 +216,7 @@ def parse_sweep(text):
             raise FitError(f"{where}: {len(fields)} fields where the columns are {len(names)}: {rows[index]!r}")
         try:
             data[index] = [finite_number(field, name) for field, name in zip(fields, names)]
-        except BenchOutputError as error:
+        except FigureError as error:
             raise FitError(f"{where}: {error}") from None
         if abs(data[index, 1] - gate) > GRID_TOLERANCE_V or abs(data[index, 2] - drain) > GRID_TOLERANCE_V:
             raise FitError(f"{where}: gate {data[index, 1]:g} V at drain {data[index, 2]:g} V where the grid "
@@ -350,37 +340,23 @@ def write_deck(units, corner, gate=GATE_SWEEP, drain=DRAIN_SWEEP):
                         "length": format_size(unit.length)})
     sweep = {"gate": dict(zip(("start", "stop", "step"), (f"{value:g}" for value in gate))),
              "drain": dict(zip(("start", "stop", "step"), (f"{value:g}" for value in drain)))}
-    return TEMPLATES.get_template("fit_sweep.spice.j2").render(
-        corner=corner, library=model_library(), units=devices, output=SWEEP,
+    return ngspice.render(
+        "fit_sweep.spice.j2", corner=corner, library=model_library(), units=devices, output=SWEEP,
         grid_line=grid_line(gate, drain), **sweep)
 
 
 def run_sweep(units, corner, run_dir, gate=GATE_SWEEP, drain=DRAIN_SWEEP):
     """Run the sweep of some units at a corner in a run folder and return the parsed Sweep."""
-    run_dir = Path(run_dir)
-    run_dir.mkdir(parents=True, exist_ok=True)
-    (run_dir / ".spiceinit").write_text(SPICEINIT)
-    (run_dir / DECK).write_text(write_deck(units, corner, gate, drain))
-    output = run_dir / SWEEP
-    output.unlink(missing_ok=True)
+    deck = write_deck(units, corner, gate, drain)
 
-    # Run ngspice on one thread with the run folder's settings
-    environment = dict(os.environ, SPICE_USERINIT_DIR=str(run_dir.resolve()))
+    # Run the sweep, naming the corner in any failure of ngspice
     try:
-        result = subprocess.run(["ngspice", "-b", DECK], cwd=run_dir, env=environment, capture_output=True,
-                                text=True, stdin=subprocess.DEVNULL)
-    except FileNotFoundError:
-        raise FitError("ngspice is not on PATH") from None
-    log = result.stdout + result.stderr
-    (run_dir / LOG).write_text(log)
+        ngspice.run(deck, run_dir, outputs=[SWEEP])
+    except ngspice.NgspiceError as error:
+        raise FitError(f"the sweep at {corner.name} failed: {error}") from error
 
-    # Refuse a run that failed in any way
-    errors = [line.strip() for line in log.splitlines() if "error" in line.lower()]
-    if result.returncode or errors:
-        said = f", first error {errors[0]!r}" if errors else ""
-        raise FitError(f"ngspice failed in {run_dir} with exit {result.returncode}{said} (see {LOG})")
-    if not output.is_file():
-        raise FitError(f"ngspice wrote no {SWEEP} in {run_dir}")
+    # Read the sweep
+    output = Path(run_dir) / SWEEP
     try:
         return parse_sweep(output.read_text())
     except FitError as error:
@@ -470,7 +446,7 @@ class FitTable:
             try:
                 values = {name: finite_number(row[name], name) for name in COLUMNS
                           if name not in ("device", "corner")}
-            except BenchOutputError as error:
+            except FigureError as error:
                 raise FitError(f"{path}: line {number}: {error}") from None
             positive = ("width_um", "length_um", "specific_current_na", "slope")
             if any(values[name] <= 0 for name in positive):

@@ -12,11 +12,15 @@ built layout for its dummies, centroids and tap rings.
 Each primitive is one Python file in dilconveyor/primitives/. From its parameters it writes a
 layout through Magic's sky130 device generators and, by a separate code path, the netlist that LVS
 compares with. The user guide doc/primitives.rst describes each primitive with its Python call,
-parameters, ports, three parameter sets, a picture of each cell and the sign-off figures.
+parameters, ports, parameter sets, a picture of each cell and the sign-off figures.
 
 The sizing code in dilconveyor/sizing/ sizes the CCII+ from the budgets of the plan and a fit of
 the kit's devices at the 15 corners, and predicts its figures there. The design notes
 doc/ccii_design.rst give the sizes and the predicted worst corner of each row.
+
+Every ngspice run of the device fit and of the tests goes through dilconveyor/ngspice.py, which gives
+each run a folder of its own, one thread and iteration limits by count, and reads the figures that a
+run prints.
 
 ## Setting up
 
