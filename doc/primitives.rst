@@ -527,7 +527,9 @@ Sign-off figures
 ``signoff run signoff/primitives.toml`` checks every cell for DRC, LVS and extraction, and runs
 the two benches of the specification on the extracted cells at tt 27 C, ss -40 C and ff 85 C. The
 pair bench measures the capacitance at each drain of every pair with the devices off, and the
-mirror bench measures the copy error of every output at 100 nA. The README describes both benches.
+mirror bench measures the copy error of every output at 100 nA. A guard ring around a pair or a
+mirror has the ports of the cell it encloses, so the benches measure it as a pair or a mirror and
+the tables list it among them. The README describes both benches.
 
 The tables below are generated from one sign-off run, which their first sentence names. To renew
 them after a change to a cell, you run the sign-off and then ``make figures RUN="..."``, with a

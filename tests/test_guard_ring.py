@@ -6,7 +6,7 @@ import pytest
 from conftest import ROOT
 from dilconveyor.check.layout import CheckError
 from dilconveyor.check.netlist import match_device_free, parse_netlist
-from dilconveyor.primitives.guard_ring import GuardRing
+from dilconveyor.primitives.guard_ring import GuardRing, enclosed_cell
 from dilconveyor.sets import PARAMETER_SETS
 
 # Guard rings of the parameter sets
@@ -78,6 +78,17 @@ def test_around_netlist(cell):
     assert ports == enclosed_ports
     assert devices == enclosed_devices
     assert bulk_nets(cell.netlist()) == ["B"]
+
+
+@pytest.mark.parametrize("cell", PARAMETER_SETS, ids=lambda cell: cell.name)
+def test_enclosed_cell(cell):
+    """A ring around a cell gives that cell, and a ring alone or any other cell gives itself."""
+    inner = enclosed_cell(cell)
+    print(f"checking that {cell.name} encloses {inner.name}")
+    if isinstance(cell, GuardRing) and cell.enclose is not None:
+        assert inner is cell.enclose and inner.name in cell.name
+    else:
+        assert inner is cell
 
 
 def bulk_nets(text):

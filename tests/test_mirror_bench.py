@@ -6,8 +6,9 @@ import tomllib
 import pytest
 
 from conftest import ROOT
-from dilconveyor.datasheet.primitives import MIRROR_FIGURE, BenchOutputError, parse_mirror_output
+from dilconveyor.datasheet.primitives import MIRROR_FIGURE, BenchOutputError, mirror_outputs, parse_mirror_output
 from dilconveyor.ngspice import read_figures
+from dilconveyor.primitives.guard_ring import enclosed_cell
 from dilconveyor.sets import PARAMETER_SETS
 
 # Bench under test, its captured output and the locked limits
@@ -20,12 +21,16 @@ LIMITS = ROOT / "signoff" / "primitives.limits.toml"
 FIGURE = MIRROR_FIGURE
 SPEC_FIGURE = f"mirror.{FIGURE}"
 
-# Mirror cells of the parameter sets
-MIRRORS = {cell.name: cell for cell in PARAMETER_SETS if hasattr(cell, "ratios")}
+# Mirror cells of the parameter sets, guard rings around a mirror among them
+MIRROR_NAMES = {name for name, _ in mirror_outputs(PARAMETER_SETS)}
+MIRRORS = {cell.name: cell for cell in PARAMETER_SETS if cell.name in MIRROR_NAMES}
 
 # Ratio of every output, by cell and port
 OUTPUTS = {(name, f"OUT{k}"): ratio
-           for name, cell in MIRRORS.items() for k, ratio in enumerate(cell.ratios, 1)}
+           for name, cell in MIRRORS.items() for k, ratio in enumerate(enclosed_cell(cell).ratios, 1)}
+
+# Line of the bench that works out the figure of one output
+RATIO_LINE = re.compile(r"^let ratio_error_pct = abs\(i\(vout(\d+)_(\w+)\) / \((\d+) \* i\(vin_(\w+)\)\) - 1\) \* 100$")
 
 # Distance of a cascoded mirror's drains from their rail, in V
 DRAIN_WINDOW_V = (0.1, 0.2)
@@ -73,11 +78,56 @@ def inner_drains(netlist):
 def bench_instances(text):
     """Map each mirror cell of the bench to its instance name and its nets."""
     instances = {}
-    for instance, nets, cell in re.findall(r"^(x\w+)\s+(.+?)\s+(mirror_\w+)\s*$", text, re.M | re.I):
+    for instance, nets, cell in re.findall(r"^(x\w+)\s+(.+?)\s+(\w+)\s*$", text, re.M | re.I):
+        if cell not in MIRRORS:
+            continue
         if cell in instances:
             raise ValueError(f"the bench instantiates {cell} twice")
         instances[cell] = (instance.lower(), nets.lower().split())
     return instances
+
+
+def bench_ratios(text):
+    """Map each output that the bench prints to the instance and the ratio of its let line."""
+    lines = [line.strip() for line in text.splitlines()]
+    ratios = {}
+    for index, line in enumerate(lines):
+        words = line.split()
+        if words[:1] != ["echo"] or words[1:2] != ["mirror"]:
+            continue
+        if len(words) != 4:
+            raise ValueError(f"garbled echo line: {line!r}")
+        match = RATIO_LINE.match(lines[index + 1]) if index + 1 < len(lines) else None
+        if not match:
+            raise ValueError(f"the echo line {line!r} has no let line of the figure after it")
+        port, output_copy, ratio, input_copy = match.groups()
+        if output_copy != input_copy:
+            raise ValueError(f"the let line after {line!r} divides by the input of another mirror")
+        if f"OUT{port}" != words[3]:
+            raise ValueError(f"the let line after {line!r} reads output {port}")
+        if (words[2], words[3]) in ratios:
+            raise ValueError(f"the bench prints {words[2]} {words[3]} twice")
+        ratios[(words[2], words[3])] = (f"x{output_copy}", int(ratio))
+    return ratios
+
+
+def ratio_faults(text):
+    """List what is wrong with the mirror instances and let lines of a bench, or nothing."""
+    try:
+        instances = bench_instances(text)
+        ratios = bench_ratios(text)
+    except ValueError as error:
+        return [str(error)]
+    faults = [f"the bench does not instantiate {name}" for name in MIRRORS if name not in instances]
+    faults += [f"the bench prints no {name} {port}" for name, port in OUTPUTS if (name, port) not in ratios]
+    for (name, port), (instance, ratio) in ratios.items():
+        if (name, port) not in OUTPUTS:
+            faults.append(f"the bench prints {name} {port}, which no mirror cell has")
+        elif ratio != OUTPUTS[(name, port)]:
+            faults.append(f"{name} {port} is divided by ratio {ratio}, not {OUTPUTS[(name, port)]}")
+        elif name in instances and instance != instances[name][0]:
+            faults.append(f"{name} {port} reads the currents of {instance}, not of {instances[name][0]}")
+    return faults
 
 
 def add_unit(netlist, port, ratio):
@@ -97,13 +147,52 @@ def add_unit(netlist, port, ratio):
 
 
 def test_mirror_cells_listed():
-    """The parameter sets hold the mirror cells that the bench needs, with every output."""
+    """The parameter sets hold the mirror cells that the bench needs, rings around a mirror among them."""
     print(f"checking the mirror cells: {', '.join(MIRRORS) or 'none'}")
     assert MIRRORS, "the parameter sets hold no mirror cell"
     assert any("VC" in subcircuit_ports(cell.netlist()) for cell in MIRRORS.values())
+    assert any(enclosed_cell(cell) is not cell for cell in MIRRORS.values()), "no guard ring around a mirror"
     for name, cell in MIRRORS.items():
         outputs = [port for port in subcircuit_ports(cell.netlist()) if port.startswith("OUT")]
-        assert outputs == [f"OUT{k}" for k in range(1, len(cell.ratios) + 1)], name
+        assert outputs == [f"OUT{k}" for k in range(1, len(enclosed_cell(cell).ratios) + 1)], name
+
+
+def test_bench_lists_every_output():
+    """The bench instantiates every mirror cell once and works out each output with its own ratio."""
+    text = BENCH.read_text()
+    ratios = bench_ratios(text)
+    print(f"checking the let lines of {len(ratios)} outputs against {len(OUTPUTS)} outputs of the mirror cells")
+    for (name, port), (instance, ratio) in sorted(ratios.items()):
+        print(f"  {name} {port}: {instance}, ratio {ratio}")
+    assert ratio_faults(text) == []
+
+
+# Defects made in the bench, as the text to change, what it becomes and a part of the fault it gives
+BENCH_DEFECTS = [
+    pytest.param(r"\(2 \* i\(vin_ringpcascode\)\)", "(4 * i(vin_ringpcascode))", "divided by ratio 4, not 2",
+                 id="wrong-ratio"),
+    pytest.param(r"vout1_ringncascode\) / \(1 \* i\(vin_ringncascode", "vout1_ncascode) / (1 * i(vin_ncascode",
+                 "reads the currents of xncascode", id="wrong-mirror"),
+    pytest.param(r"i\(vin_ringncascode\)", "i(vin_ncascode)", "the input of another mirror", id="wrong-input"),
+    pytest.param(r"^echo mirror sub_ring_\S+ OUT1\n.*\n", "", "prints no sub_ring_", id="missing-output"),
+    pytest.param(r"^(xringpcascode .*)$", r"* \1", "does not instantiate nwell_ring_", id="missing-instance"),
+    pytest.param(r"^(echo mirror \S+ OUT1)$", r"\1\nprint v(vc_n)", "has no let line", id="let-line-moved"),
+    pytest.param(r"^(echo mirror sub_ring_\S+ OUT1\n.*\n)", r"\1\1", "twice", id="output-twice"),
+    pytest.param(r"^echo mirror (sub_ring_\S+) OUT1$", r"echo mirror \1", "garbled echo line", id="garbled-echo"),
+]
+
+
+@pytest.mark.parametrize("pattern, replacement, message", BENCH_DEFECTS)
+def test_bench_defect_found(pattern, replacement, message):
+    """A bench with a wrong ratio or current, or a missing output or instance, fails the check of its let lines."""
+    good = BENCH.read_text()
+    bad = re.sub(pattern, replacement, good, count=1, flags=re.M)
+    assert bad != good
+    print(f"checking that the bench check finds {pattern!r} made into {replacement!r}")
+    faults = ratio_faults(bad)
+    for fault in faults:
+        print(f"  found: {fault}")
+    assert any(message in fault for fault in faults)
 
 
 @pytest.fixture(scope="module")

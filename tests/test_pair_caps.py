@@ -5,15 +5,20 @@ import re
 import pytest
 
 from conftest import ROOT
-from dilconveyor.datasheet.primitives import BenchOutputError, bench_pairs, parse_pair_output
+from dilconveyor.datasheet.primitives import BenchOutputError, bench_pairs, pair_names, parse_pair_output
 from dilconveyor.ngspice import read_figures
+from dilconveyor.primitives.guard_ring import enclosed_cell
+from dilconveyor.sets import PARAMETER_SETS
 
-# Bench under test and the hand-written cases
+# Bench under test and its cases
 BENCH = ROOT / "benches" / "pair_caps.spice"
 CASES = ROOT / "tests" / "cases"
 
 # Cell of the second simulation and of the planted capacitor
 PROBE_CELL = "pair_nlvt_w2_l1_u2"
+
+# Guard ring around the probe cell, which takes the planted capacitor too
+RING_PROBE_CELL = "sub_ring_w1_c1_around_pair_nlvt_w2_l1_u2"
 
 # Capacitor planted from one drain to ground, in fF
 PLANTED_FF = 2.0
@@ -33,6 +38,18 @@ def plant_capacitor(text, cell, port):
     if text.count(end) != 1:
         raise ValueError(f"the netlist has no single {end} line")
     return text.replace(end, f"Cplanted {port} 0 {PLANTED_FF}f\n{end}")
+
+
+def test_bench_measures_every_pair():
+    """The bench measures every pair cell of the parameter sets once, rings around a pair among them."""
+    names = pair_names(PARAMETER_SETS)
+    measured = list(bench_pairs(BENCH.read_text()).values())
+    rings = [cell.name for cell in PARAMETER_SETS if cell.name in names and enclosed_cell(cell) is not cell]
+    print(f"checking that the bench measures {len(names)} pair cells, {len(rings)} of them in a guard ring")
+    for name in measured:
+        print(f"  measures {name}")
+    assert rings, "no guard ring around a pair"
+    assert sorted(measured) == sorted(names)
 
 
 @pytest.fixture(scope="module")
@@ -98,18 +115,19 @@ def test_drain_charge(bench, pairs, extracted, spice_deck, run_ngspice, tmp_path
 @pytest.mark.signoff
 @pytest.mark.ngspice
 @pytest.mark.parametrize("port", ["D1", "D2"])
-def test_planted_capacitor(bench, pairs, extracted, run_bench, tmp_path, port):
+@pytest.mark.parametrize("probe", [PROBE_CELL, RING_PROBE_CELL])
+def test_planted_capacitor(bench, pairs, extracted, run_bench, tmp_path, probe, port):
     """A capacitor planted on one drain raises that drain alone and moves mismatch_pct to the hand value."""
-    pair = {cell: name for name, cell in pairs.items()}[PROBE_CELL]
-    print(f"checking {PROBE_CELL} with {PLANTED_FF:g} fF planted on {port}")
+    pair = {cell: name for name, cell in pairs.items()}[probe]
+    print(f"checking {probe} with {PLANTED_FF:g} fF planted on {port}")
 
     # Copy the extracted netlist with the planted capacitor
-    planted = tmp_path / f"{PROBE_CELL}.spice"
-    planted.write_text(plant_capacitor(extracted[PROBE_CELL].read_text(), PROBE_CELL, port))
-    netlists = dict(extracted, **{PROBE_CELL: planted})
+    planted = tmp_path / f"{probe}.spice"
+    planted.write_text(plant_capacitor(extracted[probe].read_text(), probe, port))
+    netlists = dict(extracted, **{probe: planted})
 
     # Run the bench on the copy
-    figures = run_bench(netlists, f"planted_{port}")[pair]
+    figures = run_bench(netlists, f"planted_{pair}_{port}")[pair]
     gained, kept = ("c1_ff", "c2_ff") if port == "D1" else ("c2_ff", "c1_ff")
     expected = {gained: bench[pair][gained] + PLANTED_FF, kept: bench[pair][kept]}
     hand = hand_mismatch_pct(expected["c1_ff"], expected["c2_ff"])

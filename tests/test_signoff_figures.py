@@ -10,17 +10,27 @@ import sys
 import pytest
 
 from conftest import ROOT, TIMEOUT_S
-from dilconveyor.datasheet.primitives import OPEN, RunError, main, pair_figures, read_corners, shown_status
+from dilconveyor.datasheet.primitives import (OPEN, RunError, main, mirror_outputs, pair_figures, pair_names,
+                                               read_corners, shown_status)
+from dilconveyor.primitives.cascode_mirror import CascodeMirror
+from dilconveyor.primitives.guard_ring import GuardRing
+from dilconveyor.primitives.pair import Pair
 from dilconveyor.sets import PARAMETER_SETS
 
-# Hand-written run folder, the tables expected of it and the text that names it
+# Case run folder, a report written for the tests beside bench logs of a sign-off run, the tables
+# expected of it and the text that names it
 CASES = ROOT / "tests" / "cases"
 CASE = CASES / "signoff_run"
 EXPECTED = CASES / "signoff_run_figures.rst"
-RUN = "the hand-written case run in tests/cases/signoff_run"
+RUN = "the case run in tests/cases/signoff_run"
 
-# Cells of the case run, one for each table
-CASE_NAMES = ("pair_nlvt_w2_l1_u2", "mirror_plvt_w2_l2_r2r4_cascode_w2_l1", "sub_ring_10x10_w1_c1")
+# Guard rings of the case run around a pair and around a mirror
+RING_PAIR = "sub_ring_w1_c1_around_pair_nlvt_w2_l1_u2"
+RING_MIRROR = "sub_ring_w1p5_c2_around_mirror_nlvt_w2_l2_r1_cascode_w2_l1"
+
+# Cells of the case run, a bare one for each table and a ring around a pair and a mirror
+CASE_NAMES = ("pair_nlvt_w2_l1_u2", "mirror_plvt_w2_l2_r2r4_cascode_w2_l1", "sub_ring_10x10_w1_c1",
+              RING_PAIR, RING_MIRROR)
 CASE_CELLS = [cell for cell in PARAMETER_SETS if cell.name in CASE_NAMES]
 
 # Files of the case run that the defects change
@@ -202,15 +212,23 @@ DEFECTS = [
                  "pair nlvt has no mismatch_pct", id="pair-figure-missing"),
     pytest.param(edit_text(PAIR_DECK, r"^foreach pair .*$", "foreach item nlvt"),
                  "no foreach loop", id="deck-without-loop"),
+    pytest.param(edit_text(PAIR_DECK, r"^foreach pair nlvt ringnlvt$", "foreach pair nlvt", "ff_85"),
+                 f"the bench does not measure {RING_PAIR}", id="deck-without-ring-pair"),
+    pytest.param(edit_text(PAIR_LOG, r"^pair ringnlvt\n(?:.*\n){3}", "", "ss_m40"),
+                 "pair ringnlvt has no c1_ff, c2_ff, mismatch_pct", id="ring-pair-missing"),
     pytest.param(edit_text(PAIR_DECK, r"pair_nlvt_w2_l1_u2$", "pair_plvt_w4_l1_u2", "ss_m40"),
                  "measures pair_plvt_w4_l1_u2, which is no pair cell", id="deck-other-cell"),
-    pytest.param(both(edit_text(PAIR_DECK, r"^foreach pair nlvt$", "foreach pair nlvt again"),
+    pytest.param(both(edit_text(PAIR_DECK, r"^foreach pair nlvt ringnlvt$", "foreach pair nlvt ringnlvt again"),
                       edit_text(PAIR_DECK, r"^(xnlvt_a .*)$", r"\1\nxagain_a d1 0 d2 0 0 0 pair_nlvt_w2_l1_u2")),
                  "two pairs instantiate the same cell", id="deck-cell-twice"),
     pytest.param(edit_text(MIRROR_LOG, r"^ratio_error_pct = (\d)\.", r"ratio_error_pct = \1.x", "ff_85"),
                  "is not a number", id="mirror-garbled-number"),
     pytest.param(edit_text(MIRROR_LOG, r"^mirror \S+ OUT2\n.*\n", ""),
                  "no ratio_error_pct for mirror_plvt_w2_l2_r2r4_cascode_w2_l1 OUT2", id="mirror-output-missing"),
+    pytest.param(edit_text(MIRROR_LOG, r"^mirror sub_ring_\S+ OUT1\n.*\n", "", "ff_85"),
+                 f"no ratio_error_pct for {RING_MIRROR} OUT1", id="ring-mirror-output-missing"),
+    pytest.param(edit_text(MIRROR_LOG, r"^mirror sub_ring_(\S+) OUT1$", r"mirror \1 OUT1"),
+                 "which no mirror cell has", id="mirror-output-unknown"),
     pytest.param(edit_text(MIRROR_LOG, r"^(mirror \S+ OUT1\n.*\n)", r"\1\1", "ss_m40"),
                  "is printed twice", id="mirror-output-twice"),
 ]
@@ -230,9 +248,24 @@ def test_defect_refused(capsys, run_dir, tmp_path, defect, message):
     assert not out.exists()
 
 
+def test_rings_counted():
+    """A guard ring around a pair counts as a pair cell and one around a mirror as a mirror cell, and no other ring."""
+    pairs = pair_names(PARAMETER_SETS)
+    mirrors = {name for name, _ in mirror_outputs(PARAMETER_SETS)}
+    rings = [cell for cell in PARAMETER_SETS if isinstance(cell, GuardRing)]
+    print(f"checking {len(rings)} rings: {len(pairs)} pair cells and {len(mirrors)} mirror cells in all")
+    for ring in rings:
+        kind = "pair" if ring.name in pairs else "mirror" if ring.name in mirrors else "neither"
+        print(f"  {ring.name}: {kind}")
+        assert (ring.name in pairs) == isinstance(ring.enclose, Pair)
+        assert (ring.name in mirrors) == isinstance(ring.enclose, CascodeMirror)
+    assert {RING_PAIR, "nwell_ring_w1_c1_around_pair_plvt_w4_l1_u2"} <= set(pairs)
+    assert {RING_MIRROR, "nwell_ring_w1p5_c2_around_mirror_plvt_w2_l2_r2r4_cascode_w2_l1"} <= mirrors
+
+
 def test_pair_cell_not_measured(run_dir):
     """A pair cell that the bench does not measure is refused."""
-    names = ["pair_nlvt_w2_l1_u2", "pair_plvt_w4_l1_u2"]
+    names = ["pair_nlvt_w2_l1_u2", RING_PAIR, "pair_plvt_w4_l1_u2"]
     print(f"checking that the case bench is refused for {', '.join(names)}")
     with pytest.raises(RunError) as caught:
         pair_figures(run_dir, "tt_27", names)

@@ -12,6 +12,7 @@ from pathlib import Path
 
 from dilconveyor.ngspice import FigureError, read_figure
 from dilconveyor.primitives.cascode_mirror import CascodeMirror
+from dilconveyor.primitives.guard_ring import enclosed_cell
 from dilconveyor.primitives.pair import Pair
 from dilconveyor.sets import PARAMETER_SETS
 
@@ -149,10 +150,15 @@ def parse_mirror_output(text, outputs):
     return values
 
 
+def pair_names(cells):
+    """List the names of the pair cells, counting a guard ring around a pair as a pair cell."""
+    return [cell.name for cell in cells if isinstance(enclosed_cell(cell), Pair)]
+
+
 def mirror_outputs(cells):
-    """List every output of the mirror cells as (cell, port)."""
-    return [(cell.name, f"OUT{k}") for cell in cells if isinstance(cell, CascodeMirror)
-            for k in range(1, len(cell.ratios) + 1)]
+    """List every output of the mirror cells as (cell, port), counting a ring around a mirror as a mirror cell."""
+    return [(cell.name, f"OUT{k}") for cell in cells if isinstance(enclosed_cell(cell), CascodeMirror)
+            for k in range(1, len(enclosed_cell(cell).ratios) + 1)]
 
 
 def read_corners(limits=LIMITS):
@@ -291,7 +297,7 @@ def pair_figures(run_dir, corner, names):
 
 def pair_rows(run_dir, corners, cells):
     """Give each pair cell's drain capacitances at the typical corner and its mismatch at every corner."""
-    names = [cell.name for cell in cells if isinstance(cell, Pair)]
+    names = pair_names(cells)
     figures = {corner: pair_figures(run_dir, corner, names) for corner in corners}
     rows = []
     for name in names:

@@ -120,3 +120,10 @@ class GuardRing(Cell):
             ("metal1", Box(middle_x, core.top - reach, middle_x + STRAP_WIDTH, inner.top + guard_middle)),
         ]
         return Drawing(drawing.model, drawing.units, art)
+
+
+def enclosed_cell(cell):
+    """Return the cell that a guard ring encloses, or the cell itself."""
+    if isinstance(cell, GuardRing) and cell.enclose is not None:
+        return cell.enclose
+    return cell

@@ -73,14 +73,18 @@ planted faults hold the layout checker.
 
 The bench benches/pair_caps.spice drives each drain of every pair cell with 1 V AC at 1 MHz while
 the other drain is at AC ground, with the gates at the sources and the drains at half the supply.
-It prints both drain capacitances and pair_caps.mismatch_pct once for each pair cell.
+It prints both drain capacitances and pair_caps.mismatch_pct once for each pair cell. A guard ring
+around a pair has the pair's ports and counts as a pair cell, so the bench measures the six pairs
+and the two rings around a pair.
 
 The bench benches/mirror.spice feeds each mirror 100 nA at IN and holds every output at the
 voltage of IN. A replica cascode of 2 / 1 um, diode-connected at 100 nA with its source 0.15 V
 from the rail, sets VC, so that the mirror drains sit about 0.15 V from their rail. It prints
-mirror.ratio_error_pct once for every output. The row has no mismatch samples, and every unit of a
-mirror is identical and sees the same drain voltage, so the figure shows only wiring and
-extraction faults. It reads at numerical noise on a sound cell.
+mirror.ratio_error_pct once for every output. A guard ring around a mirror counts as a mirror
+cell, so the bench measures the three mirrors and the two rings around a mirror, seven outputs in
+all. The row has no mismatch samples, and every unit of a mirror is identical and sees the same
+drain voltage, so the figure shows only wiring and extraction faults. It reads at numerical noise
+on a sound cell.
 
 | fault | patch | what the checker must print |
 |---|---|---|
