@@ -4,7 +4,7 @@ PYTHON ?= python3
 BUILD ?= build
 CONFIGS := signoff/primitives.toml
 
-.PHONY: all install build test signoff check-layout images figures fit sizes
+.PHONY: all install build test signoff check-layout images figures fit sizes study
 
 # Run the main job
 all: install build signoff
@@ -36,6 +36,12 @@ fit:
 # Size the CCII+ candidates and print the worst corner of each predicted figure
 sizes:
 	$(PYTHON) -m dilconveyor.sizing
+
+# Run the sizing study's decks at their corners and check them, one deck with DECK=name, JOBS runs at once,
+# then compare the binding rows with their predictions
+study:
+	$(PYTHON) -m dilconveyor.sizing.study --build $(BUILD)/study $(if $(DECK),--deck $(DECK)) $(if $(JOBS),--jobs $(JOBS))
+	$(PYTHON) -m dilconveyor.sizing.compare
 
 # Run the tests
 test:

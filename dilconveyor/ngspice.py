@@ -91,17 +91,18 @@ def with_limits(deck):
     return f"{title}\n{OPTIONS}\n{body}"
 
 
-def run(deck, run_dir, outputs=(), max_lines=MAX_LOG_LINES):
+def run(deck, run_dir, outputs=(), max_lines=MAX_LOG_LINES, settings=()):
     """Run a deck in a run folder and return its log, or raise NgspiceError.
 
-    outputs names the files, relative to the run folder, that the deck must write.
+    outputs names the files, relative to the run folder, that the deck must write. settings are further
+    lines of the run's .spiceinit, such as a sourcepath for the deck's .include lines.
     """
     run_dir = Path(run_dir)
     run_dir.mkdir(parents=True, exist_ok=True)
     log_path = run_dir / LOG
 
     # Write the settings and the deck
-    (run_dir / ".spiceinit").write_text(SPICEINIT)
+    (run_dir / ".spiceinit").write_text(SPICEINIT + "".join(f"{line}\n" for line in settings))
     (run_dir / DECK).write_text(with_limits(deck))
 
     # Remove what an earlier run left

@@ -126,6 +126,24 @@ def test_title_with_error_word(tmp_path):
     assert read_figures(ngspice.run(text, tmp_path), ["out_v"])["out_v"] == pytest.approx(0.75)
 
 
+@pytest.mark.ngspice
+def test_settings_reach_spiceinit(tmp_path):
+    """A sourcepath among the settings lets a deck include a file by a path relative to another folder."""
+    source = tmp_path / "source"
+    (source / "parts").mkdir(parents=True)
+    (source / "parts" / "bottom.spice").write_text("rbottom out 0 3k\n")
+    text = deck("no_output").replace("rbottom out 0 3k", ".include parts/bottom.spice")
+    assert ".include parts/bottom.spice" in text
+    settings = [f"setcs sourcepath = ( $sourcepath '{source}' )"]
+
+    # Check that the include fails without the setting and reads the part with it
+    print(f"running the divider with its bottom resistor in {source}, first without the sourcepath")
+    refused(RunFailed, lambda: ngspice.run(text, tmp_path / "without"))
+    log = ngspice.run(text, tmp_path / "with", settings=settings)
+    assert settings[0] in (tmp_path / "with" / ".spiceinit").read_text().splitlines()
+    assert read_figures(log, ["out_v"])["out_v"] == pytest.approx(0.75)
+
+
 # ---- failed runs ----
 
 @pytest.mark.ngspice

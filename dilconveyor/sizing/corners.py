@@ -2,7 +2,7 @@
 
 import math
 import tomllib
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 # Root of the repository
@@ -13,6 +13,9 @@ DEFAULT = ROOT / "signoff" / "ccii.limits.toml"
 
 # Process corners that the kit's model library holds
 PROCESSES = ("tt", "ss", "ff", "sf", "fs")
+
+# Corners of the resistors and capacitors, nominal where an entry names none
+PASSIVES = ("nom", "high", "low")
 
 
 class UnknownCorner(ValueError):
@@ -25,12 +28,18 @@ class CornerFileError(ValueError):
 
 @dataclass(frozen=True)
 class Corner:
-    """One corner: process, temperature in Celsius and supply in V."""
+    """One corner: process, temperature in Celsius, supply in V and the corners of resistors and capacitors.
+
+    The name alone tells two corners of one file apart, so equality leaves the passive corners out and
+    a corner written without them still equals the one read.
+    """
 
     name: str
     process: str
     temperature: float
     supply: float
+    res: str = field(default="nom", compare=False)
+    cap: str = field(default="nom", compare=False)
 
 
 def shown(path):
@@ -45,6 +54,14 @@ def number(entry, key, path, name):
     if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
         raise CornerFileError(f"{shown(path)}: corner {name} has no numeric {key}, but {value!r}")
     return float(value)
+
+
+def passive(entry, key, path, name):
+    """Read the resistor or capacitor corner of a corner entry."""
+    value = entry.get(key, "nom")
+    if value not in PASSIVES:
+        raise CornerFileError(f"{shown(path)}: corner {name} has {key} {value!r}, not one of {', '.join(PASSIVES)}")
+    return value
 
 
 def read_corners(path=DEFAULT):
@@ -70,7 +87,8 @@ def read_corners(path=DEFAULT):
             raise CornerFileError(f"{shown(path)}: corner {name} has process {process!r}, "
                                   f"not one of {', '.join(PROCESSES)}")
         corners[name] = Corner(name, process, number(entry, "temp", path, name),
-                               number(entry, "vdd", path, name))
+                               number(entry, "vdd", path, name), passive(entry, "res", path, name),
+                               passive(entry, "cap", path, name))
     return corners
 
 

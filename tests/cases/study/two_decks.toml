@@ -1,0 +1,19 @@
+# Manifest of the study runner's tests: the divider, and the divider with two mismatch samples at ss 27 C
+
+[[deck]]
+name = "divider"
+deck = "tests/cases/study/divider.spice"
+question = 1
+corners = ["tt_27"]
+cases = [{case = "even", rtop = 3000}, {case = "quarter", rtop = 1000}]
+figures = ["out_v", "supply_ua"]
+limits = {out_v = {min = 0.6, source = "budget"}, supply_ua = {max = 2.0, row = "quiescent_current"}}
+
+[[deck]]
+name = "divider_mm"
+deck = "tests/cases/study/divider.spice"
+question = 6
+corners = ["ss_27"]
+cases = [{case = "quarter", rtop = 1000}]
+samples = 2
+figures = ["out_v", "supply_ua"]
