@@ -41,9 +41,14 @@ def designs(fits):
     return sizing.candidates(fits)
 
 
+# Candidate whose input stage the hand calculations describe, the pfet lvt pair entering the fold at
+# its mirror
+HAND_CANDIDATE = "native_plvt_lead_zero"
+
+
 @pytest.fixture(scope="module")
 def first(designs):
-    return designs[0]
+    return next(design for design in designs if design.name == HAND_CANDIDATE)
 
 
 @pytest.fixture(scope="module")
@@ -165,11 +170,13 @@ def test_matched_devices_share_their_units(designs, pair):
 
 
 def test_every_unit_is_fitted_and_in_the_bins(designs):
-    print("checking that every unit is in the fit's list and inside the model bins")
+    print("checking that every transistor unit is in the fit's list and inside the model bins")
     for design in designs:
         for device in design.devices:
-            assert device.unit in UNITS, f"{design.name} {device.name}"
             assert isinstance(device.count, int) and device.count >= 1
+            if device.unit.device == "cap_mim_m3_1":
+                continue
+            assert device.unit in UNITS, f"{design.name} {device.name}"
             check_device(device.unit.device, device.unit.width, device.unit.length)
 
 
@@ -274,7 +281,7 @@ def test_bias_line_devices_carry_their_unit_count(designs):
     for design in designs:
         for device in design.devices:
             on_line = device.unit in (BIAS_P, BIAS_N, FOLD_P) and not device.name.startswith(("MS", "MP")) \
-                and device.name not in ("M7", "M8", "MB3", "MB4", "MB12", "MB13")
+                and device.name not in ("M7", "M8", "MB3", "MB4", "MB12", "MB13", "MB33", "MB34", "MB35", "MB36")
             if on_line:
                 assert device.current == pytest.approx(device.count * sizing.UNIT_CURRENT), \
                     f"{design.name} {device.name}"
@@ -367,7 +374,13 @@ def test_startup_waits_for_the_higher_diode(first, corner, monkeypatch, order):
     monkeypatch.setattr(predict, "wakeup", lambda design, corner: ({}, {0.0: {"total": total}}, levels))
     thermal = corner.fit(first.device("MB5").unit).thermal_voltage
     ramp = 1e-6
-    expected = ramp * (0.6 + 4 * thermal) / sizing.SUPPLY + total - ramp
+
+    # Add the first charge of CC to G's level on the tails
+    driver, _, _ = predict.class_ab(first, corner, 0.0)
+    gate = predict.gate_of(corner, first.device("M11"), driver)
+    tails = predict.current(first, corner, "MB9") + predict.current(first, corner, "MB10")
+    charge = first.capacitor.capacitance * gate / tails
+    expected = ramp * (0.6 + 4 * thermal) / sizing.SUPPLY + charge + total - ramp
     assert predict.startup(first, corner, ramp) == pytest.approx(expected, rel=1e-12)
 
 

@@ -5,8 +5,9 @@ from dataclasses import dataclass
 
 from dilconveyor.sizing import ekv
 from dilconveyor.sizing.units import (
-    BIAS_N, BIAS_P, CASCODE_N, CASCODE_P, DIODE_N, DIODE_P, DRIVER_N, FOLD_P, INJECT_P, OUTPUT_N,
-    OUTPUT_P, PAIR_N, PAIR_NATIVE, PAIR_P, SWITCH_N, SWITCH_P, ZERO_N,
+    BIAS_N, BIAS_P, CASCODE_FOLD_P, CASCODE_N, CASCODE_NATIVE_N, CASCODE_OUTPUT_P, CASCODE_P, DIODE_N,
+    DIODE_P, DRIVER_N, FOLD_P, FOLLOWER_P, HANDOVER_N, KICK_CAPACITOR, KICK_N, OUTPUT_N, OUTPUT_P, PAIR_N,
+    PAIR_NATIVE, PAIR_P, PULLBACK_N, SWITCH_N, SWITCH_P, ZERO_N,
 )
 
 # Corner at which the budgets hold
@@ -16,13 +17,14 @@ TYPICAL = "tt_27"
 UNIT_CURRENT = 25e-9
 TAIL_CURRENT = 100e-9
 IDLE_CURRENT = 40e-9
-PULL_PEAK = 300e-9
 UNITY_GAIN_FREQUENCY = 600e3
 LOAD = 1e-12
 SUPPLY = 1.0
 
-# Zero of the lead-zero compensation at the crossover over this ratio
-ZERO_RATIO = 3.0
+# Peak of the class-AB pull-down. The budget's 300 nA gives the pull side so much transconductance at
+# idle that the loop of the sizing study (deck loop) crosses too high for its margin, so the study
+# chose 200 nA.
+PULL_PEAK = 200e-9
 
 # Offset sigma shares of the input pairs and the folding mirror, in V. The mirror gets the larger
 # share because its gate area sets the pole of its diode.
@@ -49,14 +51,31 @@ PULL_RATIO = 1
 # Units of M11, whose share of G against M15 sets the idle current
 DRIVER_UNITS = 2
 
-# Units of each cascode. The pfet cascodes are wide, so that M10 and M13 keep their drain voltage
-# with Z at the top of its range (finding F7).
+# Units of each cascode: the fold's, and the wider ones of the X and Z branches, whose pfet units
+# keep M10 and M13 at their drain voltage with Z at the top of its range (finding F7)
 CASCODE_UNITS_N = 4
-CASCODE_UNITS_P = 8
+CASCODE_UNITS_FOLD_P = 2
+CASCODE_UNITS_OUTPUT_N = 8
+CASCODE_UNITS_OUTPUT_P = 4
 
 # Units of the pfet cascode bias diode. Its slope factor is large, so it runs at a lower density
 # than the nfet diode to keep the mirror drains near 5 UT.
-CASCODE_DIODE_UNITS_P = 4
+CASCODE_DIODE_UNITS_P = 2
+
+# Units of the native pair's cascodes, and of the device that takes the native tail near the top
+# of the range against the two that carry it while the pair has headroom
+NATIVE_CASCODE_UNITS = 32
+HANDOVER_UNITS = 128
+
+# Units of the steering device MB11, as many as both devices of a pair, so that it takes the tail
+# over while the tail still has a few UT across it
+STEERING_UNITS = 16
+
+# Lead zero of the sizing study (deck loop): each triode half is this many units beside its
+# replica's units, and CC is a square MIM capacitor of this side in um. CC returns to ground.
+ZERO_UNITS = 30
+ZERO_REPLICA_UNITS = 4
+CAPACITOR_SIDE = 45.0
 
 # Input-stage and compensation candidates of the plan, section 4.4
 INPUT_STAGES = ("native_plvt", "native_nlvt")
@@ -157,7 +176,8 @@ def input_devices(input_stage):
             Device("M2", "pfet input, gate at Y", PAIR_P, pair, TAIL_CURRENT / 2),
             Device("M3", "pfet input, gate at X", PAIR_P, pair, TAIL_CURRENT / 2),
             Device("MB10", "tail of M2 and M3", BIAS_P, tail, TAIL_CURRENT, supply=True),
-            Device("MB11", "steers the M2 and M3 tail away near the top, gate at MB20", PAIR_P, 2, 0.0),
+            Device("MB11", "steers the M2 and M3 tail away near the top, gate at MB20", PAIR_P, STEERING_UNITS,
+                   0.0),
             Device("MB20", "diode of the steering gate, one unit of M2 at a higher density", PAIR_P, 1,
                    UNIT_CURRENT, supply=True),
             Device("MB21", "feeds MB20", BIAS_N, 1, UNIT_CURRENT),
@@ -171,10 +191,20 @@ def input_devices(input_stage):
             Device("M3", "nfet input, gate at X", PAIR_N, pair, TAIL_CURRENT / 2),
             Device("MB10", "tail of M2 and M3", BIAS_N, tail, TAIL_CURRENT),
             Device("MB11", "draws the M2 and M3 tail out of the M1 and M4 tail near the bottom, gate at MB20",
-                   PAIR_N, 2, 0.0),
+                   PAIR_N, STEERING_UNITS, 0.0),
             Device("MB20", "diode of the steering gate, one unit of M2 at a higher density", PAIR_N, 1,
                    UNIT_CURRENT),
             Device("MB21", "feeds MB20", BIAS_P, 1, UNIT_CURRENT, supply=True),
+            Device("MK12", "cascode of M1, gate at the switched rail", CASCODE_NATIVE_N, NATIVE_CASCODE_UNITS),
+            Device("MK13", "cascode of M4, gate at the switched rail", CASCODE_NATIVE_N, NATIVE_CASCODE_UNITS),
+            Device("MB28", "carries the M1 and M4 tail while M1 has headroom, gate at its drain", HANDOVER_N, 2),
+            Device("MB29", "carries the M1 and M4 tail while M4 has headroom, gate at its drain", HANDOVER_N, 2),
+            Device("MB32", "takes the M1 and M4 tail as their source nears their drains", HANDOVER_N,
+                   HANDOVER_UNITS),
+            Device("MB33", "diode of the taken tail", BIAS_P, 1, 0.0, supply=True),
+            Device("MB34", "copies the taken tail", BIAS_P, 1, 0.0, supply=True),
+            Device("MB35", "diode of the copy", BIAS_N, 1, 0.0),
+            Device("MB36", "adds the copy to the M2 and M3 tail", BIAS_N, 1, 0.0),
         ]
     else:
         raise SizingError(f"unknown input stage {input_stage!r} (known: {', '.join(INPUT_STAGES)})")
@@ -204,8 +234,8 @@ def fold_devices(input_stage):
         Device("MB23", "feeds MB22", BIAS_N, 1, UNIT_CURRENT),
         Device("M7", "folding mirror diode side", BIAS_N, mirror, bottom),
         Device("M8", "folding mirror output to G", BIAS_N, mirror, bottom),
-        Device("MK7", "cascode of M5", CASCODE_P, CASCODE_UNITS_P, branch),
-        Device("MK8", "cascode of M6, drain at G", CASCODE_P, CASCODE_UNITS_P, branch),
+        Device("MK7", "cascode of M5", CASCODE_FOLD_P, CASCODE_UNITS_FOLD_P, branch),
+        Device("MK8", "cascode of M6, drain at G", CASCODE_FOLD_P, CASCODE_UNITS_FOLD_P, branch),
         Device("MK9", "cascode of M7, drain at the mirror gate", CASCODE_N, CASCODE_UNITS_N, branch),
         Device("MK10", "cascode of M8, drain at G", CASCODE_N, CASCODE_UNITS_N, branch),
     ]
@@ -232,48 +262,71 @@ def output_devices():
         Device("M15", "gate at G, steers MB14 away from M15D", DRIVER_N, steer_units, steer_idle),
         Device("M15D", "diode of the pull mirror, gate of M12 and M14", OUTPUT_N, 1, diode_idle),
         Device("MB14", "class-AB source of M15 and M15D", BIAS_P, count_of(source), source, supply=True),
-        Device("MK3", "cascode of M10", CASCODE_P, CASCODE_UNITS_P, IDLE_CURRENT),
-        Device("MK4", "cascode of M13", CASCODE_P, CASCODE_UNITS_P, IDLE_CURRENT),
-        Device("MK5", "cascode of M12", CASCODE_N, CASCODE_UNITS_N, IDLE_CURRENT),
-        Device("MK6", "cascode of M14", CASCODE_N, CASCODE_UNITS_N, IDLE_CURRENT),
+        Device("MK3", "cascode of M10", CASCODE_OUTPUT_P, CASCODE_UNITS_OUTPUT_P, IDLE_CURRENT),
+        Device("MK4", "cascode of M13", CASCODE_OUTPUT_P, CASCODE_UNITS_OUTPUT_P, IDLE_CURRENT),
+        Device("MK5", "cascode of M12", CASCODE_N, CASCODE_UNITS_OUTPUT_N, IDLE_CURRENT),
+        Device("MK6", "cascode of M14", CASCODE_N, CASCODE_UNITS_OUTPUT_N, IDLE_CURRENT),
+        Device("MK11", "cascode of M15D, so that its drain sits where M12's does", CASCODE_N,
+               CASCODE_UNITS_OUTPUT_N, diode_idle),
         Device("MK1", "nfet cascode bias diode", DIODE_N, 1, UNIT_CURRENT),
         Device("MK2", "pfet cascode bias diode", DIODE_P, CASCODE_DIODE_UNITS_P, UNIT_CURRENT, supply=True),
         Device("MB15", "feeds MK1", BIAS_P, 1, UNIT_CURRENT, supply=True),
         Device("MB16", "feeds MK2", BIAS_N, 1, UNIT_CURRENT),
+        Device("MP2", "switch of the output rail (M9, M10, M13)", SWITCH_P, 2),
+        Device("MP3", "holds the M12 and M14 gate low in power-down", SWITCH_N, 1),
     ]
 
 
 def bias_devices():
-    """Size the reference, its lines, the start-up and the power-down switches.
+    """Size the reference, its lines, the start-up and the power-down switches, as the sizing study drew them.
 
-    The reference is a self-cascode reference that holds MB1 at a fixed inversion level, so its
-    current follows the specific current per square of its units. Each start-up compares a replica
-    of a line's diode with a long sink and injects the shortfall into the line.
+    The reference is a self-cascode of long nfets, MB1 in triode and MB2 saturated, across which the
+    pair MB3 against the 16 units of MB4 sets a difference of gate voltages. MB1 then sits at a fixed
+    inversion level, so the unit current follows the specific current per square of its units. It
+    runs on its own pfet diode MB26, and each line has a diode of its own fed from the reference.
+    The start-up kicks the reference while its current is missing, and a comparator on each line
+    drives a follower into the line while the line's current is missing.
     """
+    half = UNIT_CURRENT / 2
     return [
-        Device("MB1", "self-cascode of the reference, triode", DIODE_N, 1, UNIT_CURRENT),
-        Device("MB2", "self-cascode of the reference, saturated", DIODE_N, 4, UNIT_CURRENT),
+        Device("MP1", "switch of the bias rail, long against leakage", BIAS_P, 2),
+        Device("MB26", "pfet diode of the reference", BIAS_P, 1, UNIT_CURRENT, supply=True),
+        Device("MB6", "feeds the reference pair", BIAS_P, 1, UNIT_CURRENT, supply=True),
+        Device("MB24", "feeds the self-cascode", BIAS_P, 1, UNIT_CURRENT, supply=True),
         Device("MB3", "reference pair, unit side", BIAS_N, 1, UNIT_CURRENT),
-        Device("MB4", "reference pair, wide side", BIAS_N, 8, UNIT_CURRENT),
+        Device("MB4", "reference pair, wide side", BIAS_N, 16, UNIT_CURRENT),
+        Device("MB2", "self-cascode of the reference, saturated, units in series", DIODE_N, 12, UNIT_CURRENT),
+        Device("MB1", "self-cascode of the reference, triode, units in series", DIODE_N, 6, UNIT_CURRENT),
+        Device("MB25", "feeds the pfet bias line diode", BIAS_N, 1, UNIT_CURRENT),
         Device("MB5", "pfet bias line diode", BIAS_P, 1, UNIT_CURRENT, supply=True),
-        Device("MB6", "reference mirror", BIAS_P, 1, UNIT_CURRENT, supply=True),
+        Device("MB8", "feeds the nfet bias line diode", BIAS_P, 1, UNIT_CURRENT, supply=True),
         Device("MB7", "nfet bias line diode", BIAS_N, 1, UNIT_CURRENT),
-        Device("MB8", "feeds MB7", BIAS_P, 1, UNIT_CURRENT, supply=True),
-        Device("MS1", "replica of MB5", BIAS_P, 1, UNIT_CURRENT, supply=True),
-        Device("MS2", "long sink against MS1", DIODE_N, 1, UNIT_CURRENT),
-        Device("MS3", "injects into the pfet bias line", SWITCH_N, 2, 0.0),
-        Device("MS4", "replica of MB7", BIAS_N, 1, UNIT_CURRENT),
-        Device("MS5", "long source against MS4", DIODE_P, 1, UNIT_CURRENT, supply=True),
-        Device("MS6", "injects into the nfet bias line", INJECT_P, 2, 0.0),
-        Device("MS7", "injects into the nfet cascode line", INJECT_P, 2, 0.0),
-        Device("MS8", "injects into the pfet cascode line", SWITCH_N, 2, 0.0),
-        Device("MS9", "injects into the pfet folding line", SWITCH_N, 2, 0.0),
-        Device("MP1", "switch of the bias rail", SWITCH_P, 2),
-        Device("MP2", "switch of the output rail (M9, M10, M13)", SWITCH_P, 2),
-        Device("MP3", "holds the M12 and M14 gate low in power-down", SWITCH_N, 1),
+        Device("MB23", "feeds the folding line diode", BIAS_N, 1, UNIT_CURRENT),
+        Device("MB22", "diode of the folding line", FOLD_P, 1, UNIT_CURRENT, supply=True),
+        Device("MS11", "kick, off in power-down", DIODE_P, 1),
+        Device("MS10", "kick, off once the self-cascode's gate rises", DIODE_P, 1),
+        Device("MS12", "releases the kick once the pair carries current", DIODE_N, 1),
+        Device("MS13", "kicks the reference's pfet diode low", KICK_N, 1),
+        Device("CS1", "holds the kick up while the switched rail rises", KICK_CAPACITOR, 1),
+        Device("MS5", "reference copy against the nfet bias line, units in series", BIAS_P, 2, half, supply=True),
+        Device("MS4", "replica of the nfet bias line diode, units in series", BIAS_N, 2, half),
+        Device("MS6", "lifts the nfet bias line while its current is missing", DIODE_N, 1),
+        Device("MS7", "lifts the nfet cascode line while the nfet bias line's current is missing", DIODE_N, 1),
+        Device("MS2", "reference copy against the folding line, units in series", BIAS_N, 2, half),
+        Device("MS1", "replica of the folding line diode, units in series", FOLD_P, 2, half, supply=True),
+        Device("MS9", "lowers the folding line while its current is missing", FOLLOWER_P, 4),
+        Device("MS8", "lowers the pfet cascode line while the folding line's current is missing", FOLLOWER_P, 1),
+        Device("MS16", "pulls the folding line back up", PULLBACK_N, 2),
+        Device("MS15", "reference copy against the pfet bias line, units in series", BIAS_N, 2, half),
+        Device("MS14", "replica of the pfet bias line diode, units in series", BIAS_P, 2, half, supply=True),
+        Device("MS3", "lowers the pfet bias line while its current is missing", FOLLOWER_P, 4),
+        Device("MS17", "pulls the pfet bias line back up", PULLBACK_N, 2),
+        Device("MP8", "holds the kick low in power-down", SWITCH_N, 1),
+        Device("MP9", "holds the nfet comparison low in power-down", SWITCH_N, 1),
         Device("MP4", "holds the nfet bias line low in power-down", SWITCH_N, 1),
         Device("MP5", "holds the nfet cascode line low in power-down", SWITCH_N, 1),
-        Device("MP6", "holds G low in power-down", SWITCH_N, 1),
+        Device("MP7", "holds the reference pair's gate low in power-down", SWITCH_N, 1),
+        Device("MP10", "holds the self-cascode's gate low in power-down", SWITCH_N, 1),
     ]
 
 
@@ -299,33 +352,34 @@ def loop_parameters(devices, fit):
 
 
 def compensation_devices(compensation, devices, fit):
-    """Size CC and the lead-zero resistor for the crossover of the budget."""
-    input_gm, output_gm, load = loop_parameters(devices, fit)
-    omega = 2 * math.pi * UNITY_GAIN_FREQUENCY
+    """Size CC and the lead-zero resistor, or CC of the indirect compensation for the budget's crossover."""
     if compensation == "lead_zero":
 
-        # Place the crossover on the integrator at X, and the zero a ratio below it
-        resistance = omega * load / (input_gm * output_gm)
-        capacitance = ZERO_RATIO * input_gm * output_gm / (omega ** 2 * load)
-
-        # Make each half of R a triode nfet wider than its replica by the ratio that gives R
+        # Take R and CC from the sizing study, where the rule of the budget left too little margin
         thermal = fit(ZERO_N).thermal_voltage
-        ratio = max(1, round(2 * thermal / (UNIT_CURRENT * resistance)))
+        ratio = ZERO_UNITS / ZERO_REPLICA_UNITS
         zero = [
-            Device("CCR1", "lead-zero resistor, half at G", ZERO_N, ratio),
-            Device("CCR2", "lead-zero resistor, half at CC", ZERO_N, ratio),
-            Device("CCB1", "replica of CCR1, referred to G", ZERO_N, 1, UNIT_CURRENT),
-            Device("CCB2", "replica of CCR2, referred to the middle node", ZERO_N, 1, UNIT_CURRENT),
+            Device("CCR1", "lead-zero resistor, half at G", ZERO_N, ZERO_UNITS),
+            Device("CCR2", "lead-zero resistor, half at CC", ZERO_N, ZERO_UNITS),
+            Device("CCB1", "replica of CCR1, referred to G", ZERO_N, ZERO_REPLICA_UNITS, UNIT_CURRENT),
+            Device("CCB2", "replica of CCR2, referred to the middle node", ZERO_N, ZERO_REPLICA_UNITS,
+                   UNIT_CURRENT),
             Device("MB17", "feeds CCB1", BIAS_P, 1, UNIT_CURRENT, supply=True),
             Device("MB18", "feeds CCB2", BIAS_P, 1, UNIT_CURRENT, supply=True),
-            Device("MB19", "takes the current of CCB2 back out of G", BIAS_N, 1, UNIT_CURRENT),
+            Device("MB19", "takes the current of CCB2 out of the middle node", BIAS_N, 1, UNIT_CURRENT),
+            Device("MB27", "takes the current of CCB1 out of G", BIAS_N, 1, UNIT_CURRENT),
+            Device("MB37", "copies a pfet bias unit for the sinks MB19 and MB27", BIAS_P, 1, UNIT_CURRENT,
+                   supply=True),
+            Device("MB38", "diode of the sinks MB19 and MB27", BIAS_N, 1, UNIT_CURRENT),
         ]
-        capacitor = Capacitor("CC", "lead-zero capacitor, returned to the nfet bias line", capacitance)
+        capacitor = Capacitor("CC", "lead-zero capacitor, returned to ground",
+                              MIM_DENSITY * CAPACITOR_SIDE ** 2)
         return zero, capacitor, 2 * thermal / (UNIT_CURRENT * ratio)
     if compensation == "indirect":
 
         # Feed X back into the low-impedance source of MK10, so that CC sets the crossover
-        capacitance = input_gm / omega
+        input_gm, _, _ = loop_parameters(devices, fit)
+        capacitance = input_gm / (2 * math.pi * UNITY_GAIN_FREQUENCY)
         capacitor = Capacitor("CC", "indirect capacitor from X to the source of MK10", capacitance)
         return [], capacitor, None
     raise SizingError(f"unknown compensation {compensation!r} (known: {', '.join(COMPENSATIONS)})")
@@ -350,7 +404,7 @@ def size(fits, input_stage="native_plvt", compensation="lead_zero"):
 def candidates(fits):
     """Size every candidate that the sizing study simulates."""
     return [
-        size(fits, "native_plvt", "lead_zero"),
         size(fits, "native_nlvt", "lead_zero"),
+        size(fits, "native_plvt", "lead_zero"),
         size(fits, "native_plvt", "indirect"),
     ]

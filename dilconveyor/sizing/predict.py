@@ -525,20 +525,18 @@ def line_capacitances(design):
     for device in design.devices:
         if device.name.startswith("MS") or device.name.startswith("MP"):
             continue
-        if device.unit == BIAS_P and device.name not in ("MB12", "MB13"):
+        if device.unit == BIAS_P and device.name not in ("MB12", "MB13", "MB33", "MB34", "MB35", "MB36"):
             lines["pfet bias"].append(device)
         elif device.unit == FOLD_P:
             lines["pfet folding"].append(device)
-        elif device.unit == BIAS_N and device.name not in ("M7", "M8", "MB3", "MB4", "MB12", "MB13"):
+        elif device.unit == BIAS_N and device.name not in ("M7", "M8", "MB3", "MB4", "MB12", "MB13", "MB33", "MB34",
+                                                            "MB35", "MB36"):
             lines["nfet bias"].append(device)
         elif device.name.startswith("MK") and device.unit.device == "nfet_01v8_lvt":
             lines["nfet cascode"].append(device)
         elif device.name.startswith("MK"):
             lines["pfet cascode"].append(device)
-    capacitances = {name: sum(device.gate_capacitance for device in devices) for name, devices in lines.items()}
-    if design.compensation == "lead_zero":
-        capacitances["nfet bias"] += design.capacitor.capacitance
-    return capacitances
+    return {name: sum(device.gate_capacitance for device in devices) for name, devices in lines.items()}
 
 
 def wakeup(design, corner):
@@ -551,16 +549,14 @@ def wakeup(design, corner):
               "pfet cascode": pfet_line}
     lines = {name: capacitance * levels[name] / INJECTION for name, capacitance in line_capacitances(design).items()}
 
-    # Charge G and CC on the tails' current
+    # Charge G on the tails' current. CC returns to ground and holds G through power-down, so only
+    # G's own capacitance charges from ground.
     driver, _, pull = class_ab(design, corner, 0.0)
     gate = gate_of(corner, design.device("M11"), driver)
     capacitance = node_capacitances(design)
-    charge = capacitance["g"] * gate
-    if design.compensation == "lead_zero":
-        charge += design.capacitor.capacitance * abs(gate - nfet_bias)
     tails = current(design, corner, "MB9") + current(design, corner, "MB10")
     terms = {f"{name} line": value for name, value in lines.items()}
-    terms["G"] = charge / tails
+    terms["G"] = capacitance["g"] * gate / tails
 
     # Slew X on the class-AB peaks, then settle into the band
     top = fold_nodes(design, corner)[0]
@@ -589,7 +585,13 @@ def startup(design, corner, ramp):
     thermal = corner.fit(design.device("MB5").unit).thermal_voltage
     least_supply = greatest(levels.values(), "diode level") + 4 * thermal
     start = ramp * least_supply / SUPPLY
-    return max(0.0, start + totals[0.0]["total"] - ramp)
+
+    # Charge CC to G's level on the tails' current, which only the first start does
+    driver, _, _ = class_ab(design, corner, 0.0)
+    gate = gate_of(corner, design.device("M11"), driver)
+    tails = current(design, corner, "MB9") + current(design, corner, "MB10")
+    charge = design.capacitor.capacitance * gate / tails if design.compensation == "lead_zero" else 0.0
+    return max(0.0, start + charge + totals[0.0]["total"] - ramp)
 
 
 def quiescent_current(design, corner):
