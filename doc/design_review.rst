@@ -243,7 +243,8 @@ found two more, F6 and F7, and an error in the fix of F4.
      - The mirror cells of release 1 with a cascode gate port. The sizing study of release 2,
        step 2, simulates the cascoded X and Z branches with their bias and the copy error at Vz of
        0.35, 0.5 and 0.65 V. The copy_error_vz row runs at all corners in release 2, step 3
-       (schematic and benches).
+       (schematic and benches). The study's decks branches, branch_range and rows ran it
+       (design notes, question 5).
    * - T2
      - With the Z cascodes biased from Y, M14 sits 0.15 V off target at Z = 0.35 V, and
        I14 - I12 is -1.32 nA at tt 27 C and -1.61 nA at ss -40 C, 13 to 16 % at 10 nA. The plan's
@@ -282,7 +283,8 @@ found two more, F6 and F7, and an error in the fix of F4.
        corners in the probe.
      - The sizing code's input Gm over Vy from 0.2 to 0.8 V in release 2, step 1. The input range
        and Gm spread of each candidate in the sizing study (step 2), and the gain_error row at all
-       corners (step 3).
+       corners (step 3). The study's decks input_range_nlvt, input_range_plvt and rows
+       ran it (design notes, question 1).
    * - F3
      - A 0.1 mV step on Y starts a 500 kHz limit cycle at tt 27 C. A loop bench broken at the
        X-side input gate reports 120 degrees of margin, but broken at the M11 and M15 gates the
@@ -291,7 +293,8 @@ found two more, F6 and F7, and an error in the fix of F4.
      - The lead zero at G is the first candidate, and the loop bench opens every loop at once.
      - The sizing code's unity-gain frequency and phase margin estimate in release 2, step 1. The
        compensation table of the sizing study (step 2), with every loop opened at once and a
-       10 mV step at all corners. The wakeup_time and peaking rows in step 3.
+       10 mV step at all corners. The wakeup_time and peaking rows in step 3. The study's decks
+       loop and step ran it (design notes, question 2).
    * - F4
      - The wake-up at ss -40 C takes over 39 us. With a 0.6 MOhm lead zero CC is 1.8 to 3.2 pF,
        the nfet cascode gate line takes 7 us on the reference's current, and an ideal clamp on G
@@ -304,7 +307,8 @@ found two more, F6 and F7, and an error in the fix of F4.
      - The sizing code's wake-up at ss -40 C as a charge budget node by node, in release 2, step 1
        (``make sizes``). The sizing study simulates the wake-up node by node against that budget
        (step 2, the plan, section 4.4, question 6), and the wakeup_time row runs at all corners in
-       step 3.
+       step 3. The study's deck wakeup ran it, with the budget term by term (design
+       notes, question 6).
    * - F4 correction
      - A larger R does not shrink CC, since a zero at f_u / 3 needs
        CC = 3 Gm gm / (4 pi^2 f_u^2 C_X) whatever R is. With R of 2 MOhm and CC of 0.59 pF the
@@ -325,7 +329,8 @@ found two more, F6 and F7, and an error in the fix of F4.
        shows the offset and the phase margin at one set of sizes.
      - The sizing code's offset sigma in release 2, step 1 (``make sizes``). The offset sigma at
        the sizes of the compensation table in the sizing study (step 2), and the offset row with
-       40 samples in step 3.
+       40 samples in step 3. The study's decks offset and loop ran it (design notes,
+       question 2).
    * - F6
      - A 0.42/20 um triode nfet returned to the bias line gives 1.83, 26 and 0.88 MOhm at
        tt 27 C, ss -40 C and ff 85 C, and the loop is unstable at ss -40 C. Five in series
@@ -337,7 +342,8 @@ found two more, F6 and F7, and an error in the fix of F4.
        replica's current out of G. They gave about 1.3 MOhm, 37 to 47 degrees and a wake-up
        within 10.2 us for 50 nA, at the three corners that probe ran.
      - The lead-zero resistor of kit devices with its value at each corner, in the compensation
-       table of the sizing study (release 2, step 2). The wakeup_time and peaking rows in step 3.
+       table of the sizing study (release 2, step 2). The wakeup_time and peaking rows in step 3. The
+       study's deck zero_resistor ran it (design notes, question 2).
    * - F7
      - The wake-up fixes raise the X-branch idle current from 52 to 77 nA, and the copy error with
        Z at 0.65 V rises to 2.29 % at tt 27 C and 2.94 % at ff 85 C. At 64 nA the copy holds but
@@ -349,4 +355,4 @@ found two more, F6 and F7, and an error in the fix of F4.
        size change. At fs 85 C the later probes still gave 2.76 %.
      - The copy error with Z at 0.35 and 0.65 V beside the wake-up at the same sizes, in the
        sizing study (release 2, step 2). The copy_error_vz and wakeup_time rows at all corners in
-       step 3.
+       step 3. The study's decks rows and wakeup ran it (design notes, questions 5 and 6).

@@ -15,8 +15,10 @@ compares with. The user guide doc/primitives.rst describes each primitive with i
 parameters, ports, parameter sets, a picture of each cell and the sign-off figures.
 
 The sizing code in dilconveyor/sizing/ sizes the CCII+ from the budgets of the plan and a fit of
-the kit's devices at the 15 corners, and predicts its figures there. The design notes
-doc/ccii_design.rst give the sizes and the predicted worst corner of each row.
+the kit's devices at the 15 corners, and predicts its figures there. The sizing study in studies/
+simulates the block's stages and the whole block at the 15 corners, from cells of kit devices in
+studies/cells/. The design notes doc/ccii_design.rst give the chosen design, its sizes, and the
+predicted and the studied figure of each row.
 
 Every ngspice run of the device fit and of the tests goes through dilconveyor/ngspice.py, which gives
 each run a folder of its own, one thread and iteration limits by count, and reads the figures that a
@@ -35,6 +37,7 @@ SIGNOFF PASS is signed off.
 | `make build` | builds every layout and netlist into build/ |
 | `make fit` | sweeps every unit device in ngspice at the 15 corners of signoff/ccii.limits.toml and writes the fitted table dilconveyor/sizing/fit_table.csv |
 | `make sizes` | sizes the CCII+ candidates from the fit, writes dilconveyor/sizing/sizes.csv and doc/ccii_sizing.rst, and prints the worst corner of each predicted figure beside its bar |
+| `make study` | runs the sizing study's decks at their corners, checks every run's figures, writes studies/summary.csv and the study's tables in doc/, and compares each binding row with its prediction. `DECK=name` runs one deck and `JOBS=n` sets the runs at once |
 | `make check-layout` | checks the dummies, centroids and tap rings of every layout in build/gds |
 | `make signoff` | runs the sign-off and prints the open items |
 | `make images` | draws the cell pictures of the user guide from build/gds |
@@ -103,7 +106,7 @@ signoff/pending, and the table gives the release that builds it.
 | release | what it builds | state | rows in signoff/pending |
 |---|---|---|---|
 | 1 | the six primitives at three parameter sets each, the layout checker with its three planted faults, and the pair and mirror benches | built | the four rings alone in LVS |
-| 2 | the device fit and the sizing code, the CCII+ schematic with its bias, start-up and power-down, the benches at 15 corners and over mismatch, the project's own rows, the three planted faults, the crossings run, the 500-sample Monte Carlo run, and the CACE datasheet with its plain-ngspice runner | the fit and the sizing code built | brief:ccii:cell, brief:ccii:spec:\*, brief:ccii:own:\*, brief:ccii:fault:\*, brief:ccii:bench:startup_vdd_ramp, brief:ccii:crossings, brief:ccii:mc500, brief:ccii:cace_datasheet, brief:ccii:datasheet_runner |
+| 2 | the device fit and the sizing code, the CCII+ schematic with its bias, start-up and power-down, the benches at 15 corners and over mismatch, the project's own rows, the three planted faults, the crossings run, the 500-sample Monte Carlo run, and the CACE datasheet with its plain-ngspice runner | the fit, the sizing code and the sizing study built | brief:ccii:study:\*, brief:ccii:cell, brief:ccii:spec:\*, brief:ccii:own:\*, brief:ccii:fault:\*, brief:ccii:bench:startup_vdd_ramp, brief:ccii:crossings, brief:ccii:mc500, brief:ccii:cace_datasheet, brief:ccii:datasheet_runner |
 | 3 | the CCII+ layout from the primitives, the datasheet re-run on its extracted netlist, and the views: the xschem symbol, the LEF, the Verilog-A model with its test against the extracted Rx and gain error, and the generated datasheet | not started | brief:ccii:layout, brief:ccii:datasheet_extracted, brief:ccii:view:\* |
 | 4 | the compute-in-memory read-out: the cells with their latches, the 8-cell column, the pattern sweep at the corner words, the monotonicity check, the duty-cycled read and the copy across Z's range | not started | brief:cim:\* |
 | 5 | the next phase: the column and cell-array layout, the 16-row column and the two-supply variant at 1.2 V | not started | brief:next:\* |
