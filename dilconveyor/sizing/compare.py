@@ -6,6 +6,7 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
+from dilconveyor import ngspice
 from dilconveyor.sizing import predict, report, study
 from dilconveyor.sizing.__main__ import read_limits
 from dilconveyor.sizing.corners import ROOT, CornerFileError, read_corners
@@ -66,6 +67,14 @@ class CompareError(RuntimeError):
     """A summary or a prediction that cannot give a row's figure."""
 
 
+def number(text, what):
+    """Read one finite number of the summary, or raise CompareError that names what it is."""
+    try:
+        return ngspice.finite_number(text, what)
+    except ngspice.FigureError as error:
+        raise CompareError(str(error)) from None
+
+
 def studied_values(summary, source):
     """The studied values of a row, by corner and case, from the summary's rows."""
     values = {}
@@ -74,13 +83,7 @@ def studied_values(summary, source):
             continue
         if text == "":
             raise CompareError(f"{source.row}: deck {deck} case {case} corner {corner} gave no {figure}")
-        try:
-            value = float(text)
-        except ValueError:
-            raise CompareError(f"{source.row}: {figure} of deck {deck} is not a number: {text!r}") from None
-        if not math.isfinite(value):
-            raise CompareError(f"{source.row}: {figure} of deck {deck} is not finite: {text!r}")
-        values[(corner, case, sample)] = value
+        values[(corner, case, sample)] = number(text, f"{source.row}: {figure} of deck {deck}")
     if not values:
         raise CompareError(f"{source.row}: the summary holds no {source.figure} of deck {source.deck}; "
                            f"run make study DECK={source.deck}")
@@ -171,13 +174,7 @@ def wake_rows(summary, design, fits):
             text = summary.get(("wakeup", case, "", COLD, figure))
             if text in (None, ""):
                 raise CompareError(f"the summary has no {figure} of deck wakeup case {case} at {COLD}")
-            try:
-                value = float(text)
-            except ValueError:
-                raise CompareError(f"{figure} of deck wakeup is not a number: {text!r}") from None
-            if not math.isfinite(value):
-                raise CompareError(f"{figure} of deck wakeup is not finite: {text!r}")
-            studied_times.append(value)
+            studied_times.append(number(text, f"{figure} of deck wakeup case {case}"))
         rows.append((label, [value * 1e6 for value in predicted_times], studied_times))
     return rows
 
