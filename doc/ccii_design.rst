@@ -405,6 +405,8 @@ bring the wake-up within 10 us, and each is kept out of the design.
 * A follower that precharges G to about 60 mV below its level cut the wake-up at ss -40 C from 33
   to 21 us, but raised the gain error at ff 85 C from 0.81 to 1.89 %.
 * A start-up on each cascode gate line changed no time and drew 50 nA more.
+* Folding cascodes MK7 and MK8 of 8 units instead of 2 lowered the offset at fs -40 C from -5.7 to
+  -3.2 mV, so that Vx could enter the band there, but cost 7 to 10 degrees of margin.
 
 The adaptive tail of question 6 and findings F8 to F11 is not built. Its sense offset at plus and
 minus three sigma and the tables that it needs stand open in signoff/pending.
