@@ -194,8 +194,8 @@ that closes the loop. The whole block is the cell ``ccii`` of studies/cells/ccii
 You run the study with ``make study``. It runs every deck at each of its corners and cases in a run
 folder of its own, build/study/DECK/CASE/CORNER, with one thread for each ngspice run, and shares
 the runs among the machine's cores. ``make study DECK=wakeup`` runs one deck again and keeps the
-other decks' figures, and ``JOBS=2`` sets the number of runs at once. The whole study takes about
-12 minutes on 5 workers of this machine.
+other decks' figures, and ``JOBS=2`` sets the number of runs at once. The whole study of 400 runs took
+11 minutes with 7 runs at once on this machine.
 
 The runner puts the models of each corner after the deck's title, with the high MIM corner at ss
 and the low one at ff, and the mismatch models with a fixed seed for each sample. The check in
