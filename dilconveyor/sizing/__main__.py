@@ -4,12 +4,11 @@ import argparse
 import csv
 import io
 import sys
-import tomllib
 from pathlib import Path
 
 from dilconveyor.devices import GRID_UM, format_size
 from dilconveyor.sizing import predict, report
-from dilconveyor.sizing.corners import DEFAULT, ROOT, CornerFileError, UnknownCorner, read_corners
+from dilconveyor.sizing.corners import DEFAULT, ROOT, CornerFileError, UnknownCorner, read_bounds, read_corners
 from dilconveyor.sizing.design import TYPICAL, SizingError, candidates
 from dilconveyor.sizing.ekv import BiasError
 from dilconveyor.sizing.fit import DEFAULT_TABLE, FitError, FitTable
@@ -32,16 +31,9 @@ NOTE_UNITS = (PAIR_NATIVE, PAIR_P, BIAS_N, BIAS_P, CASCODE_N, CASCODE_P, DIODE_N
 
 
 def read_limits(path=DEFAULT):
-    """Read the bar of each row of the specification, by row name."""
-    try:
-        rows = tomllib.loads(Path(path).read_text()).get("spec", [])
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise CornerFileError(f"{path}: cannot read the rows ({error})") from None
-    limits = {}
-    for row in rows:
-        bounds = [abs(row[key]) for key in ("max", "min") if key in row]
-        if bounds:
-            limits[row["name"]] = max(bounds)
+    """Read the bar of each row of the specification, by row name: the greater of its bounds' sizes."""
+    limits = {name: max(abs(value) for value in bounds.values())
+              for name, bounds in read_bounds(path).items() if bounds}
     for figure in report.FIGURES:
         if figure.source == "specification" and figure.row not in limits:
             raise CornerFileError(f"{path} has no bar for the row {figure.row}")

@@ -1,7 +1,7 @@
 """Predicted and studied figures of each binding row: make study."""
 
 import argparse
-import math
+import statistics
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -94,8 +94,7 @@ def three_sigma(values):
     """Mean plus or minus three sigma of mismatch samples, the bound farther from zero."""
     if len(values) < 2:
         raise CompareError(f"three sigma needs at least two samples, not {len(values)}")
-    mean = sum(values) / len(values)
-    sigma = math.sqrt(sum((value - mean) ** 2 for value in values) / (len(values) - 1))
+    mean, sigma = statistics.mean(values), statistics.stdev(values)
     return max(abs(mean + 3 * sigma), abs(mean - 3 * sigma)), mean, sigma
 
 

@@ -92,6 +92,16 @@ def read_corners(path=DEFAULT):
     return corners
 
 
+def read_bounds(path=DEFAULT):
+    """Read the min and max of every specification row of a configuration, by row name."""
+    path = Path(path)
+    try:
+        rows = tomllib.loads(path.read_text()).get("spec", [])
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise CornerFileError(f"{shown(path)}: cannot read the rows ({error})") from None
+    return {row["name"]: {key: float(row[key]) for key in ("min", "max") if key in row} for row in rows}
+
+
 def corner(name, path=DEFAULT):
     """Return one corner of a configuration, or raise UnknownCorner."""
     corners = read_corners(path)

@@ -6,6 +6,7 @@ import io
 import math
 import os
 import re
+import statistics
 import sys
 import time
 import tomllib
@@ -16,7 +17,7 @@ from pathlib import Path
 from dilconveyor import ngspice
 from dilconveyor.devices import ParameterError, pdk_root
 from dilconveyor.sizing.corners import DEFAULT as LIMITS
-from dilconveyor.sizing.corners import ROOT, CornerFileError, read_corners, shown
+from dilconveyor.sizing.corners import ROOT, CornerFileError, read_bounds, read_corners, shown
 
 # Inputs and outputs of the study
 MANIFEST = ROOT / "studies" / "studies.toml"
@@ -171,12 +172,9 @@ class Row:
 def read_rows(limits=LIMITS):
     """Read the bounds of every specification row, and of the project's rows, by row name."""
     try:
-        specification = tomllib.loads(Path(limits).read_text()).get("spec", [])
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise StudyError(f"{shown(limits)}: cannot read the rows ({error})") from None
-    rows = {}
-    for row in specification:
-        rows[row["name"]] = {key: float(row[key]) for key in ("min", "max") if key in row}
+        rows = read_bounds(limits)
+    except CornerFileError as error:
+        raise StudyError(str(error)) from None
     rows.update(PROJECT_ROWS)
     return rows
 
@@ -662,8 +660,7 @@ def sample_lines(deck, own):
             if len(values) < 2:
                 lines += [f"   * - {figure}", f"     - {corner}", f"     - {len(values)}"] + ["     - failed"] * 4
                 continue
-            mean = sum(values) / len(values)
-            sigma = math.sqrt(sum((value - mean) ** 2 for value in values) / (len(values) - 1))
+            mean, sigma = statistics.mean(values), statistics.stdev(values)
             lines += [f"   * - {figure}", f"     - {corner}", f"     - {len(values)}",
                       *(f"     - {shown_value(value)}" for value in (mean, sigma, min(values), max(values)))]
     return lines
