@@ -1,4 +1,4 @@
-* Pair drain capacitance: drain admittance of each half at 1 MHz, devices off
+* Pair drain capacitance: drain admittance of each half at 1 MHz, gates at their sources
 
 * Each cell appears twice: copy a drives drain 1 with AC and copy b drives drain 2, so that
 * the other drain is at AC ground in each copy. Gates sit at their sources and the drains at

@@ -526,8 +526,9 @@ Sign-off figures
 
 ``signoff run signoff/primitives.toml`` checks every cell for DRC, LVS and extraction, and runs
 the two benches of the specification on the extracted cells at tt 27 C, ss -40 C and ff 85 C. The
-pair bench measures the capacitance at each drain of every pair with the devices off, and the
-mirror bench measures the copy error of every output at 100 nA. A guard ring around a pair or a
+pair bench measures the capacitance at each drain of every pair with the gates at their sources.
+This turns the lvt devices off, but the native nfet_03v3_nvt devices still conduct. The mirror
+bench measures the copy error of every output at 100 nA. A guard ring around a pair or a
 mirror has the ports of the cell it encloses, so the benches measure it as a pair or a mirror and
 the tables list it among them. The README describes both benches.
 

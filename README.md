@@ -76,9 +76,9 @@ planted faults hold the layout checker.
 
 The bench benches/pair_caps.spice drives each drain of every pair cell with 1 V AC at 1 MHz while
 the other drain is at AC ground, with the gates at the sources and the drains at half the supply.
-It prints both drain capacitances and pair_caps.mismatch_pct once for each pair cell. A guard ring
-around a pair has the pair's ports and counts as a pair cell, so the bench measures the six pairs
-and the two rings around a pair.
+The native nfet_03v3_nvt cells still conduct in this bias. It prints both drain capacitances and
+pair_caps.mismatch_pct once for each pair cell. A guard ring around a pair has the pair's ports and
+counts as a pair cell, so the bench measures the six pairs and the two rings around a pair.
 
 The bench benches/mirror.spice feeds each mirror 100 nA at IN and holds every output at the
 voltage of IN. A replica cascode of 2 / 1 um, diode-connected at 100 nA with its source 0.15 V
